@@ -9,6 +9,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/rictanktrim.toml
 
 .PHONY: all netlists cosim run test signoff clean
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 .DELETE_ON_ERROR:
 
 all: netlists cosim
@@ -21,5 +24,27 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
+# whole-circuit trim at typical with the shielded coil
+run: all
+	signoff sim $(CONFIG) trim --corner typ --at pgs=1 --out build/signoff/run | grep -E '^ *(code|swing_mv|power_mw) ='
+
+test: $(VENV)/.done cosim
+	$(PYTHON) -m pytest -q tests
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q pytest
+	touch $@
+
+signoff: all
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; exit $$status
+
 clean:
 	rm -rf build
+
+cosim: build/rtl/tail_sar.vvp
+
+build/rtl/tail_sar.vvp: rtl/tail_sar_cosim.sv rtl/tail_sar.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^

@@ -1,0 +1,94 @@
+rictanktrim amplitude trim, whole circuit with the sequencer in the loop
+.param pgs=1
+.param edge=200p
+.include ../spice/coil.spice
+.include ../spice/rictanktrim.spice
+
+* band point of the corner, selected by its supply: 2.60 GHz on the shielded coil, 2.30 GHz on the unshielded one
+.param band_code = {pgs > 0.5 ? (vdd < 1.14 ? 6 : vdd < 1.26 ? 6 : 6) : (vdd < 1.14 ? 26 : vdd < 1.26 ? 26 : 26)}
+.param band_vtune = 0.6
+.param band_bit0 = {band_code - 2 * floor(band_code / 2)}
+.param band_bit1 = {floor(band_code / 2) - 2 * floor(band_code / 4)}
+.param band_bit2 = {floor(band_code / 4) - 2 * floor(band_code / 8)}
+.param band_bit3 = {floor(band_code / 8) - 2 * floor(band_code / 16)}
+.param band_bit4 = {floor(band_code / 16)}
+
+* supply and references
+vdd vdd 0 {vdd}
+iref_source 0 iref 20u
+riref_source iref 0 1meg
+vref_source vref_drive 0 0.8
+rvref_source vref_drive vref 1k
+vtune_source vtune_drive 0 {band_vtune}
+rvtune_source vtune_drive vtune 1k
+
+* band pins
+vband0 band0_drive 0 {vdd * band_bit0}
+vband1 band1_drive 0 {vdd * band_bit1}
+vband2 band2_drive 0 {vdd * band_bit2}
+vband3 band3_drive 0 {vdd * band_bit3}
+vband4 band4_drive 0 {vdd * band_bit4}
+rband0 band0_drive band0 200
+rband1 band1_drive band1 200
+rband2 band2_drive band2 200
+rband3 band3_drive band3 200
+rband4 band4_drive band4 200
+
+* enable, reset release, search start at 250 ns, 40 MHz clock
+ven en_drive 0 pwl(0 0 10n 0 {10n + edge} {vdd})
+vrst rst_drive 0 pwl(0 0 20n 0 {20n + edge} {vdd})
+vstart start_drive 0 pwl(0 0 250n 0 {250n + edge} {vdd})
+vclk clk_drive 0 pulse(0 {vdd} 5n {edge} {edge} {12.5n - edge} 25n)
+vlow low_drive 0 0
+ren en_drive en 200
+rrst rst_drive rst_n 200
+rstart start_drive start 200
+rclk clk_drive clk 200
+rsel low_drive tail_sel 200
+rset0 low_drive tail_set0 200
+rset1 low_drive tail_set1 200
+rset2 low_drive tail_set2 200
+rset3 low_drive tail_set3 200
+rset4 low_drive tail_set4 200
+
+* macro, coil and divider loads
+xcoil p m 0 coil
+xdut vdd 0 p m en band0 band1 band2 band3 band4 vtune iref vref clk rst_n start
++ tail_sel tail_set0 tail_set1 tail_set2 tail_set3 tail_set4 tail0 tail1 tail2 tail3 tail4 done outp outm
++ rictanktrim
+xload_p outp 0 cap_cmim w=3.65u l=3.65u
+xload_m outm 0 cap_cmim w=3.65u l=3.65u
+
+* start kick, the devices are silent in transient
+ikick p m pulse(0 20u 12n 100p 100p 1n 1)
+
+.control
+save p m tail0 tail1 tail2 tail3 tail4 done outp outm vdd#branch
+tran 10p 1050n 0 10p
+let diff = v(p) - v(m)
+let out = v(outp) - v(outm)
+let half = vdd / 2
+
+meas tran done_time when v(done)=$&half rise=1
+meas tran peak max diff from=960n to=1050n
+meas tran trough min diff from=960n to=1050n
+meas tran out_peak max out from=960n to=1050n
+meas tran supply avg vdd#branch from=960n to=1050n
+meas tran bit0 find v(tail0) at=1050n
+meas tran bit1 find v(tail1) at=1050n
+meas tran bit2 find v(tail2) at=1050n
+meas tran bit3 find v(tail3) at=1050n
+meas tran bit4 find v(tail4) at=1050n
+
+let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half)
+let swing_mv = 1e3 * (peak - trough) / 2
+let output_mv = 1e3 * out_peak
+let power_mw = -1e3 * supply * vdd
+let done_ns = 1e9 * done_time
+echo "code = $&code"
+echo "swing_mv = $&swing_mv"
+echo "output_mv = $&output_mv"
+echo "power_mw = $&power_mw"
+echo "done_ns = $&done_ns"
+.endc
+.end

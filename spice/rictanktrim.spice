@@ -5,7 +5,7 @@
 .subckt rictanktrim VDD VSS P M EN BAND0 BAND1 BAND2 BAND3 BAND4 VTUNE IREF VREF CLK RST_N START
 + TAIL_SEL TAIL_SET0 TAIL_SET1 TAIL_SET2 TAIL_SET3 TAIL_SET4 TAIL0 TAIL1 TAIL2 TAIL3 TAIL4 DONE OUTP OUTM
 
-xvco P M VTUNE IREF VREF en_buf t0 t1 t2 t3 t4 b0 b1 b2 b3 b4 clk_buf above VDD VSS vco
+xvco P M VTUNE IREF VREF en_buf t0 t1 t2 t3 t4 b0 b1 b2 b3 b4 clk_buf above OUTP OUTM VDD VSS vco
 
 * input buffers
 xen_buf en_buf EN VDD VSS sg13g2_buf_1

@@ -1,9 +1,8 @@
 rictanktrim start-up from tank noise at tail code 0, band code 31, VTUNE 1.0 V
 .param pgs=1
 .param noise_sigma=0
-.param noise_step=10p
 .include ../spice/coil.spice
-.include ../spice/rictanktrim.spice
+.include ../spice/vco.spice
 
 * supply and references
 vdd vdd 0 {vdd}
@@ -16,37 +15,37 @@ rvtune_source vtune_drive vtune 1k
 
 * enable after the operating point, which the noise analysis uses with the core on
 ven en_drive 0 dc {vdd} pwl(0 0 10n 0 10.2n {vdd})
-ren en_drive en 200
+ren en_drive en_pin 200
+xen_buf en en_pin vdd 0 sg13g2_buf_1
 
-* band code 31, sequencer held in reset at tail code 0
+* band code 31 and tail code 0 through kit buffers, no sequencer in this bench
 vhigh high_drive 0 {vdd}
 vlow low_drive 0 0
-rband0 high_drive band0 200
-rband1 high_drive band1 200
-rband2 high_drive band2 200
-rband3 high_drive band3 200
-rband4 high_drive band4 200
-rrst low_drive rst_n 200
-rstart low_drive start 200
-rsel low_drive tail_sel 200
-rset0 low_drive tail_set0 200
-rset1 low_drive tail_set1 200
-rset2 low_drive tail_set2 200
-rset3 low_drive tail_set3 200
-rset4 low_drive tail_set4 200
+rhigh high_drive high_pin 200
+rlow low_drive low_pin 200
+xband_buf0 b0 high_pin vdd 0 sg13g2_buf_1
+xband_buf1 b1 high_pin vdd 0 sg13g2_buf_1
+xband_buf2 b2 high_pin vdd 0 sg13g2_buf_1
+xband_buf3 b3 high_pin vdd 0 sg13g2_buf_1
+xband_buf4 b4 high_pin vdd 0 sg13g2_buf_1
+xtail_buf0 t0 low_pin vdd 0 sg13g2_buf_1
+xtail_buf1 t1 low_pin vdd 0 sg13g2_buf_1
+xtail_buf2 t2 low_pin vdd 0 sg13g2_buf_1
+xtail_buf3 t3 low_pin vdd 0 sg13g2_buf_1
+xtail_buf4 t4 low_pin vdd 0 sg13g2_buf_1
 vclk clk_drive 0 pulse(0 {vdd} 5n 200p 200p 12.3n 25n)
-rclk clk_drive clk 200
+rclk clk_drive clk_pin 200
+xclk_buf clk clk_pin vdd 0 sg13g2_buf_2
 
-* macro, coil and divider loads
+* tank side, coil, comparator and divider loads
 xcoil p m 0 coil
-xdut vdd 0 p m en band0 band1 band2 band3 band4 vtune iref vref clk rst_n start
-+ tail_sel tail_set0 tail_set1 tail_set2 tail_set3 tail_set4 tail0 tail1 tail2 tail3 tail4 done outp outm
-+ rictanktrim
+xdut p m vtune iref vref en t0 t1 t2 t3 t4 b0 b1 b2 b3 b4 clk above outp outm vdd 0 vco
+xabove_buf above_out above vdd 0 sg13g2_buf_1
 xload_p outp 0 cap_cmim w=3.65u l=3.65u
 xload_m outm 0 cap_cmim w=3.65u l=3.65u
 
 * tank noise, the devices are silent in transient
-inoise p m dc 0 ac 1 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+inoise p m dc 0 ac 1 trrandom(2 10p 0 {noise_sigma} 0)
 
 .control
 * equivalent noise current across the tank near the carrier, from the core's operating point
@@ -65,7 +64,7 @@ let threshold = 0.9 * final_peak
 meas tran t90 when diff=$&threshold rise=1
 let t90_ns = (t90 - 10.1n) * 1e9
 let swing_mv = final_peak * 1e3
-let density_pa = density * 1e12
+let density_pa = mean(noise1.inoise_spectrum) * 1e12
 echo "noise_density_pa = $&density_pa"
 echo "t90_ns = $&t90_ns"
 echo "swing_mv = $&swing_mv"

@@ -3,8 +3,8 @@
 
 from pathlib import Path
 
-SLICE_CAP = "w=3.15e-6 l=3.15e-6"
-SWITCH = "l=0.13u w=4u ng=1"
+SLICE_CAP = "w=3.1e-6 l=3.1e-6"
+SWITCH = "l=0.13u w=4.5u ng=1"
 PULL_DOWN = "l=0.13u w=0.3u ng=1"
 INVERTER_N = "l=0.13u w=0.3u ng=1"
 INVERTER_P = "l=0.13u w=0.6u ng=1"

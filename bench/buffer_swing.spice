@@ -1,6 +1,6 @@
 cml buffer swing into the divider load at 2.3 and 2.6 GHz
 
-.param swing=0.2 rsrc=200 tstop=12n
+.param swing=0.2 rsrc=200
 
 * one buffer per frequency, each with its own supply and bias line
 * the reference current has a supply of its own so that current_ma is the buffer alone

@@ -2,7 +2,6 @@ varactor large-signal c-v and q at 2.45 GHz, 200 mV per side
 
 .param freq=2.45e9 swing=0.2 rsrc=10
 
-
 * three varactors, one per tuning voltage
 vtune02 vt02 0 dc 0.2
 vtune06 vt06 0 dc 0.6

@@ -14,8 +14,9 @@ vref_source vref_drive 0 0.8
 rvref_source vref_drive vref 1k
 rvtune_source vtune_drive vtune 1k
 
-* VTUNE steps to 1.0 V at point 32; points 32 to 35 are its settling and are measured again at the end
-vtune_source vtune_drive 0 pwl(0 0.2 {first + 32 * point} 0.2 {first + 32 * point + 1n} 1.0)
+* VTUNE starts at 1.0 V and steps to 0.2 V after point 31. The varactor's bias network settles with
+* about 45 ns, so points 32 to 47 are left to it and the 32 codes at 0.2 V are taken from points 48 to 79.
+vtune_source vtune_drive 0 pwl(0 1.0 {first + 32 * point} 1.0 {first + 32 * point + 1n} 0.2)
 
 * band code counts up one code a point, through the macro's input buffers
 vband0 band0_drive 0 pulse(0 {vdd} {first + point} {edge} {edge} {point - edge} {2 * point})
@@ -58,8 +59,8 @@ ikick p m pulse(0 20u 3n 100p 100p 1n 1)
 
 .control
 save p m
-let points = 68
-tran 10p 950n 0 10p
+let points = 80
+tran 10p 1100n 0 10p
 let diff = v(p) - v(m)
 
 * 16 periods in the last 8.5 ns of each point
@@ -79,35 +80,34 @@ while index < points
   let index = index + 1
 end
 
-* codes 0 to 3 at 1.0 V again, after VTUNE settled
-let low = frequency[0,31]
-let high = vector(32)
+* frequency against band code at each VTUNE
+let tuned_high = frequency[0,31]
+let tuned_low = vector(32)
 let code = 0
 while code < 32
-  if code < 4
-    let high[code] = frequency[64 + code]
+  if code < 16
+    let tuned_low[code] = frequency[64 + code]
   else
-    let high[code] = frequency[32 + code]
+    let tuned_low[code] = frequency[32 + code]
   end
   let code = code + 1
 end
 
-let f_max_ghz = max(low) / 1e9
-let f_min_ghz = min(high) / 1e9
+let f_max_ghz = vecmax(tuned_low) / 1e9
+let f_min_ghz = vecmin(tuned_high) / 1e9
 let step_max_pct = 0
 let tuning_min_pct = 100
 let code = 0
 while code < 32
-  let tuning = 100 * (low[code] - high[code]) / high[code]
+  let tuning = 100 * (tuned_low[code] - tuned_high[code]) / tuned_high[code]
   if tuning lt tuning_min_pct
     let tuning_min_pct = tuning
   end
   if code < 31
-    let step_low = 100 * (low[code] - low[code + 1]) / low[code + 1]
-    let step_high = 100 * (high[code] - high[code + 1]) / high[code + 1]
-    let step = abs(step_low)
-    if abs(step_high) gt step
-      let step = abs(step_high)
+    let step = abs(100 * (tuned_low[code] - tuned_low[code + 1]) / tuned_low[code + 1])
+    let step_high = abs(100 * (tuned_high[code] - tuned_high[code + 1]) / tuned_high[code + 1])
+    if step_high gt step
+      let step = step_high
     end
     if step gt step_max_pct
       let step_max_pct = step
@@ -120,8 +120,8 @@ echo "f_min_ghz = $&f_min_ghz"
 echo "f_max_ghz = $&f_max_ghz"
 echo "step_max_pct = $&step_max_pct"
 echo "tuning_min_pct = $&tuning_min_pct"
-let low_ghz = low / 1e9
-let high_ghz = high / 1e9
+let low_ghz = tuned_low / 1e9
+let high_ghz = tuned_high / 1e9
 print low_ghz high_ghz > band_frequencies.txt
 .endc
 .end

@@ -63,11 +63,12 @@ xload_m outm 0 cap_cmim w=3.65u l=3.65u
 ikick p m pulse(0 20u 12n 100p 100p 1n 1)
 
 .control
-save p m tail0 tail1 tail2 tail3 tail4 done outp outm vdd#branch
+save p m tail0 tail1 tail2 tail3 tail4 done outp outm vdd vdd#branch
 tran 10p 1050n 0 10p
 let diff = v(p) - v(m)
 let out = v(outp) - v(outm)
-let half = vdd / 2
+let supply_volts = mean(v(vdd))
+let half = supply_volts / 2
 
 meas tran done_time when v(done)=$&half rise=1
 meas tran peak max diff from=960n to=1050n
@@ -83,7 +84,7 @@ meas tran bit4 find v(tail4) at=1050n
 let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half)
 let swing_mv = 1e3 * (peak - trough) / 2
 let output_mv = 1e3 * out_peak
-let power_mw = -1e3 * supply * vdd
+let power_mw = -1e3 * supply * supply_volts
 let done_ns = 1e9 * done_time
 echo "code = $&code"
 echo "swing_mv = $&swing_mv"

@@ -1,6 +1,6 @@
 rictanktrim band coverage, band code stepped at VTUNE 0.2 V and 1.0 V
 .param pgs=1
-.param point=13n
+.param point=16n
 .param first=60n
 .param edge=200p
 .include ../spice/coil.spice
@@ -15,7 +15,7 @@ rvref_source vref_drive vref 1k
 rvtune_source vtune_drive vtune 1k
 
 * VTUNE starts at 1.0 V and steps to 0.2 V after point 31. The varactor's bias network settles with
-* about 45 ns, so points 32 to 47 are left to it and the 32 codes at 0.2 V are taken from points 48 to 79.
+* about 45 ns, so points 32 to 44 are left to it and the 32 codes at 0.2 V are taken from points 45 to 76.
 vtune_source vtune_drive 0 pwl(0 1.0 {first + 32 * point} 1.0 {first + 32 * point + 1n} 0.2)
 
 * band code counts up one code a point, through the macro's input buffers
@@ -59,15 +59,16 @@ ikick p m pulse(0 20u 3n 100p 100p 1n 1)
 
 .control
 save p m
-let points = 80
-tran 10p 1100n 0 10p
+let points = 77
+let settle = 13
+tran 10p 1300n 0 10p
 let diff = v(p) - v(m)
 
-* 16 periods in the last 8.5 ns of each point
+* 16 periods in the last 9.5 ns of each point, after the MSB switch nodes have moved
 let frequency = vector(points)
 let index = 0
 while index < points
-  let start = 60n + index * 13n + 4.5n
+  let start = 60n + index * 16n + 6.5n
   let ta = -1
   let tb = -1
   meas tran ta when diff=0 rise=1 td=$&start
@@ -85,7 +86,7 @@ let tuned_high = frequency[0,31]
 let tuned_low = vector(32)
 let code = 0
 while code < 32
-  if code < 16
+  if code < settle
     let tuned_low[code] = frequency[64 + code]
   else
     let tuned_low[code] = frequency[32 + code]

@@ -252,10 +252,10 @@ C {devices/lab_pin.sym} 2500 1040 2 0 {name=l154 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 2540 1070 0 0 {name=l155 sig_type=std_logic lab=VC}
 C {devices/lab_pin.sym} 2540 1040 0 0 {name=l156 sig_type=std_logic lab=VDD}
 T {load, weak inversion} 2560 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=C2 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1270 0 0 {name=l157 sig_type=std_logic lab=VC}
 C {devices/lab_pin.sym} 0 1330 0 0 {name=l158 sig_type=std_logic lab=CZ}
-T {2.4 pF miller} 40 1230 0 0 0.2 0.2 {}
+T {0.6 pF miller, 9 to 17% overshoot} 40 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 360 1300 0 0 {name=R2 w=1u l=8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 360 1270 0 0 {name=l159 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 360 1330 0 0 {name=l160 sig_type=std_logic lab=DB}

@@ -4,9 +4,10 @@ rictanktrim amplitude trim, whole circuit with the sequencer in the loop
 .include ../spice/coil.spice
 .include ../spice/rictanktrim.spice
 
-* band point of the corner, selected by its supply: 2.60 GHz on the shielded coil, 2.30 GHz on the unshielded one
-.param band_code = {pgs > 0.5 ? (vdd < 1.14 ? 6 : vdd < 1.26 ? 6 : 6) : (vdd < 1.14 ? 26 : vdd < 1.26 ? 26 : 26)}
-.param band_vtune = 0.6
+* band point of the corner, picked from its band run: 2.60 GHz on the shielded coil, 2.30 GHz on the
+* unshielded one. The corner is known here only by its supply.
+.param band_code = {pgs > 0.5 ? (vdd < 1.14 ? 0 : vdd < 1.26 ? 3 : 6) : (vdd < 1.14 ? 22 : vdd < 1.26 ? 27 : 31)}
+.param band_vtune = {pgs > 0.5 ? (vdd < 1.14 ? 0.4 : 0.6) : (vdd > 1.26 ? 0.8 : 0.6)}
 .param band_bit0 = {band_code - 2 * floor(band_code / 2)}
 .param band_bit1 = {floor(band_code / 2) - 2 * floor(band_code / 4)}
 .param band_bit2 = {floor(band_code / 4) - 2 * floor(band_code / 8)}

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
+through it and reported only faults they could show. A second review of the plan added S1 to S3, and the
+first transistor runs added N1 to N3. Every figure below comes from the schematic, and names its
+configuration (``signoff/rictanktrim.toml``), bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - serious
+     - slow_cold at 1.08 V: with both pairs cross-coupled at DC the stack needs about 1.03 V at code 0 and
+       more at the trim point, so the tail DAC leaves saturation and the core neither starts nor trims.
+     - The NMOS pair is cross-coupled through MIM and biased at VBN from a replica, which holds the tail node
+       near 150 to 200 mV. The tail mirror is regulated to the tail voltage by an amplifier, because the unit
+       device loses 10% from 0.3 to 0.12 V of drain voltage.
+     - Bench core_op at slow_cold, codes 0, 16 and 31 (run once, not a CI row): RUN_R1.
+   * - R2
+     - serious
+     - fast_hot with the unshielded coil at band code 31: the loop gain at code 0 is about 1.0 for
+       practical sizes, so start-up within 200 ns fails.
+     - Base current of 13 units (0.26 mA), core pairs sized for gm/Id of at least 16 /V at 85 C.
+     - Row startup at every corner with both coils (CI); bench loopgain at each corner (run once): RUN_R2.
+   * - R3
+     - serious
+     - With its gates on the tank common mode and its well on VTUNE, the varactor never accumulates at typ or
+       slow_cold and inverts at the swing trough.
+     - Gates coupled through MIM and biased at VTUNE through rppd, source, drain and n-well on VSS.
+     - Bench varactor_cv at each corner (run once): RUN_R3. Rows band_tuning, band_step and band_top (CI).
+   * - R4
+     - serious
+     - One LSB is 15 to 30 mV and the detector's rectification drop scales with nkT/q, so with a fixed
+       centring the search lands two LSB off or at 356 mV.
+     - Replica at about 3.5 times the detector's per-device current, centring +2%, followers at an inversion
+       coefficient of 1 or less.
+     - Bench detector_trip at -20, 27 and 85 C at each corner (run once): RUN_R4. Rows trimmed_swing and
+       function_typ (CI). The trimsearch rows and the model test with the threshold pinned at 396 and 420 mV
+       belong to the model and are not built yet.
+   * - R5
+     - moderate
+     - DET and REP at VREF less a long-channel Vgs sit above the PMOS-input comparator's range.
+     - Short-channel followers put DET and REP between 0.2 and 0.45 V.
+     - Bench comparator at each corner at the real common mode (run once): RUN_R5.
+   * - R6
+     - moderate
+     - Long followers are not quasi-static at 2.6 GHz, and the kit's default model (rfmode 0) would hide it.
+     - Short followers.
+     - The efficiency comparison with rfmode 0 and 1 is not built yet (listed as pending).
+   * - R7
+     - moderate
+     - A comparator sharing CLK with the sequencer decided 75 to 87.5 ns after a code change, short of the
+       100 ns chain of DAC bias, envelope and hold capacitor.
+     - The comparator decides on the falling edge, the settle count is 5, the decision comes 112.5 ns after the
+       code change, and DONE comes 26 clocks after START.
+     - Directed sequencer testbench (make test) checks DONE at 26 clocks. Row function_typ (CI). The check of
+       DET less REP at the decision against its final value is not built yet (listed as pending).
+   * - R8
+     - moderate
+     - The CPU table of the plan was too small for band points of 13 ns and a 300 ns start-up.
+     - One transient per corner and coil for the band, 300 ns for start-up, CPU recorded per bench.
+     - CPU time per bench and the CI wall time are recorded in the README.
+   * - S1
+     - serious
+     - After a power cycle the trimmed tail code cannot be restored: TAIL is an output and RST_N forces the
+       code to 0, which gives about 200 mV instead of 400 mV.
+     - Inputs TAIL_SEL and TAIL_SET[4:0]: with TAIL_SEL high the DAC follows TAIL_SET, with no clock and no
+       VREF. The tester reads TAIL after DONE and stores it.
+     - Directed sequencer testbench (make test) drives the tail from TAIL_SET in reset. The band bench sets
+       its tail code through this path. The logic bench around the model is not built yet.
+   * - S2
+     - serious
+     - The plan put the replica gate 180 mV below the detector bias. The follower pair's output rises with
+       swing, so DET exceeds REP with no swing at all and the search ends at code 0.
+     - The replica gate sits at VREF and the detector followers are biased from a tap of VREF about 180 mV
+       lower.
+     - Bench detector_trip (run once): RUN_S2. Row function_typ (CI).
+   * - S3
+     - moderate
+     - The trim benches named no band point, so a base current 10% high could pass at mid-band while code 0
+       gives 451 mV at 2.60 GHz with the shielded coil.
+     - The trim bench sets BAND and VTUNE at each corner for 2.60 GHz with the shielded coil and 2.30 GHz with
+       the unshielded coil, from the band run of that corner.
+     - Rows trimmed_swing and function_typ (CI). The trimsearch bench will take the same points.
+   * - N1
+     - serious
+     - The coil's Rp went straight to VSS, so the PMOS pair drove about 0.5 mA of DC into it. With the
+       unshielded coil the pair oscillated with EN low and code 0 gave 520 to 690 mV.
+     - Each Rp has a 10 pF block in series, since the spiral reaches the substrate only through its oxide
+       (6.5 ohm against 1.7 kohm at 2.44 GHz).
+     - Rows startup and trimmed_swing with pgs 0 (CI).
+   * - N2
+     - serious
+     - The varactor's accumulation charge reaches the channel only through the n-well. With the kit's RF
+       model option (rfmode 1) its Q falls to 1 to 2 and it no longer tunes. The default model has no well
+       resistance and gives Q of 42 to 47.
+     - Open. The well taps of the drawn varactor must sit at the gate edge, and its extracted Q must be checked.
+     - Listed as pending until the varactor is drawn and extracted.
+   * - N3
+     - moderate
+     - The band bank's switch nodes settle in about 5 ns when a bit turns on and 100 to 140 ns when it turns
+       off, so a band point taken 4.5 ns after a code change showed false steps at carries.
+     - Band points of 16 ns, measured from 6.5 ns after the change.
+     - Row band_step (CI).

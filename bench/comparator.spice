@@ -4,6 +4,7 @@ strongarm offset and decision time at the detector common mode
 .param vcm=0.35
 .param vdiff=0
 .param vstep=0.5m
+.param vpre=-6m
 
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
@@ -18,7 +19,7 @@ vtank tank 0 {vdd*0.625}
 xdet tank tank vref iref det rep vdd vss amp_detector
 
 * inputs through the hold impedance of the detector
-vinp inp_src 0 dc {vcm+vdiff/2} pwl(0 {vcm-20m} 14n {vcm-20m} 15n {vcm+vdiff/2+vstep/2})
+vinp inp_src 0 dc {vcm+vdiff/2} pwl(0 {vcm+vpre/2} 14n {vcm+vpre/2} 15n {vcm+vdiff/2+vstep/2})
 vinm inm_src 0 {vcm-vdiff/2}
 rinp inp_src inp 2k
 rinm inm_src inm 2k
@@ -48,6 +49,7 @@ repeat 16
   let mid = ($lowv + $highv) / 2
   set midv = "$&mid"
   alterparam vdiff = $midv
+  alterparam vpre = $midv
   reset
   tran 20p 60n 0 50p
   meas tran outlate find v(out) at=58n
@@ -65,6 +67,7 @@ echo "offset_mv = $&offset"
 let start = ($lowv + $highv) / 2
 alterparam vdiff = $&start
 alterparam vstep = 0.5m
+alterparam vpre = -6m
 reset
 tran 10p 62n 0 20p
 meas tran supply find v(vdd) at=60n

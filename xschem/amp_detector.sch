@@ -187,11 +187,11 @@ C {sg13g2_pr/rppd.sym} 960 880 0 0 {name=R4 w=2e-6 l=153.8e-6 model=rppd body=VS
 C {devices/lab_pin.sym} 960 850 0 1 {name=l123 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 960 910 0 1 {name=l124 sig_type=std_logic lab=TAPR}
 T {tap divider top} 1000 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 880 0 0 {name=R5 w=2e-6 l=120.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 880 0 0 {name=R5 w=2e-6 l=127.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 850 0 1 {name=l125 sig_type=std_logic lab=TAPR}
 C {devices/lab_pin.sym} 1280 910 0 1 {name=l126 sig_type=std_logic lab=TAPD}
 T {sets threshold} 1320 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 880 0 0 {name=R6 w=2e-6 l=340.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 880 0 0 {name=R6 w=2e-6 l=334.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 850 0 1 {name=l127 sig_type=std_logic lab=TAPD}
 C {devices/lab_pin.sym} 1600 910 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {tap divider bottom} 1640 920 0 0 0.2 0.2 {}

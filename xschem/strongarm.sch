@@ -29,11 +29,11 @@ T {area for offset, static gate} 680 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R2 w=1e-6 l=155e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 960 -30 0 1 {name=l11 sig_type=std_logic lab=AM}
 C {devices/lab_pin.sym} 960 30 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {40k, gain about 5, fast recovery} 1000 40 0 0 0.2 0.2 {}
+T {40k load, recovers in a few ns} 1000 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=R3 w=1e-6 l=155e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 sig_type=std_logic lab=AP}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {40k, gain about 5, fast recovery} 1320 40 0 0 0.2 0.2 {}
+T {40k load, recovers in a few ns} 1320 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M1 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l16 sig_type=std_logic lab=CLK}
@@ -87,16 +87,19 @@ C {devices/lab_pin.sym} 1620 190 0 1 {name=l47 sig_type=std_logic lab=OB}
 C {devices/lab_pin.sym} 1580 220 0 0 {name=l48 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1620 250 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 220 0 1 {name=l50 sig_type=std_logic lab=VSS}
+T {reset, small load} 1640 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 220 0 0 {name=M10 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 190 0 1 {name=l51 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 1900 220 0 0 {name=l52 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1940 250 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 220 0 1 {name=l54 sig_type=std_logic lab=VSS}
+T {reset, small load} 1960 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 220 0 0 {name=M11 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 190 0 1 {name=l55 sig_type=std_logic lab=XM}
 C {devices/lab_pin.sym} 2220 220 0 0 {name=l56 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 2260 250 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2260 220 0 1 {name=l58 sig_type=std_logic lab=VSS}
+T {reset, small load} 2280 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M12 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l60 sig_type=std_logic lab=OA}
@@ -108,16 +111,19 @@ C {devices/lab_pin.sym} 340 410 0 1 {name=l63 sig_type=std_logic lab=OAN}
 C {devices/lab_pin.sym} 300 440 0 0 {name=l64 sig_type=std_logic lab=OA}
 C {devices/lab_pin.sym} 340 470 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 440 0 1 {name=l66 sig_type=std_logic lab=VSS}
+T {minimum, light load} 360 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 440 0 0 {name=M14 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 410 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l68 sig_type=std_logic lab=OB}
 C {devices/lab_pin.sym} 660 470 0 1 {name=l69 sig_type=std_logic lab=OBN}
 C {devices/lab_pin.sym} 660 440 0 1 {name=l70 sig_type=std_logic lab=VDD}
+T {minimum latch device} 680 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 440 0 0 {name=M15 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 410 0 1 {name=l71 sig_type=std_logic lab=OBN}
 C {devices/lab_pin.sym} 940 440 0 0 {name=l72 sig_type=std_logic lab=OB}
 C {devices/lab_pin.sym} 980 470 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 440 0 1 {name=l74 sig_type=std_logic lab=VSS}
+T {minimum, light load} 1000 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 440 0 0 {name=M16 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 410 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 440 0 0 {name=l76 sig_type=std_logic lab=OBN}
@@ -129,16 +135,19 @@ C {devices/lab_pin.sym} 1620 410 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 440 0 0 {name=l80 sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 1620 470 0 1 {name=l81 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1620 440 0 1 {name=l82 sig_type=std_logic lab=VDD}
+T {minimum latch device} 1640 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 440 0 0 {name=M18 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 410 0 1 {name=l83 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1900 440 0 0 {name=l84 sig_type=std_logic lab=OBN}
 C {devices/lab_pin.sym} 1940 470 0 1 {name=l85 sig_type=std_logic lab=SR1}
 C {devices/lab_pin.sym} 1940 440 0 1 {name=l86 sig_type=std_logic lab=VSS}
+T {minimum latch device} 1960 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 440 0 0 {name=M19 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 410 0 1 {name=l87 sig_type=std_logic lab=SR1}
 C {devices/lab_pin.sym} 2220 440 0 0 {name=l88 sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 2260 470 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2260 440 0 1 {name=l90 sig_type=std_logic lab=VSS}
+T {minimum latch device} 2280 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=M20 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l92 sig_type=std_logic lab=OAN}
@@ -150,40 +159,52 @@ C {devices/lab_pin.sym} 340 630 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 300 660 0 0 {name=l96 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 340 690 0 1 {name=l97 sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 340 660 0 1 {name=l98 sig_type=std_logic lab=VDD}
+T {minimum latch device} 360 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=M22 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 630 0 1 {name=l99 sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 620 660 0 0 {name=l100 sig_type=std_logic lab=OAN}
 C {devices/lab_pin.sym} 660 690 0 1 {name=l101 sig_type=std_logic lab=SR2}
 C {devices/lab_pin.sym} 660 660 0 1 {name=l102 sig_type=std_logic lab=VSS}
+T {minimum latch device} 680 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 660 0 0 {name=M23 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 630 0 1 {name=l103 sig_type=std_logic lab=SR2}
 C {devices/lab_pin.sym} 940 660 0 0 {name=l104 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 980 690 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 660 0 1 {name=l106 sig_type=std_logic lab=VSS}
+T {minimum latch device} 1000 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1280 660 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 1280 630 0 1 {name=l107 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1280 690 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {wire estimate} 1320 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 660 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1600 630 0 1 {name=l109 sig_type=std_logic lab=AP}
 C {devices/lab_pin.sym} 1600 690 0 1 {name=l110 sig_type=std_logic lab=VSS}
+T {wire estimate} 1640 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1920 660 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1920 630 0 1 {name=l111 sig_type=std_logic lab=AM}
 C {devices/lab_pin.sym} 1920 690 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {wire estimate} 1960 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2240 660 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 2240 630 0 1 {name=l113 sig_type=std_logic lab=PRETAIL}
 C {devices/lab_pin.sym} 2240 690 0 1 {name=l114 sig_type=std_logic lab=VSS}
+T {wire estimate} 2280 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 880 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 0 850 0 1 {name=l115 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 0 910 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {wire estimate} 40 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 320 880 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 320 850 0 1 {name=l117 sig_type=std_logic lab=XM}
 C {devices/lab_pin.sym} 320 910 0 1 {name=l118 sig_type=std_logic lab=VSS}
+T {wire estimate} 360 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 880 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 640 850 0 1 {name=l119 sig_type=std_logic lab=OA}
 C {devices/lab_pin.sym} 640 910 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {wire estimate} 680 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 960 880 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 960 850 0 1 {name=l121 sig_type=std_logic lab=OB}
 C {devices/lab_pin.sym} 960 910 0 1 {name=l122 sig_type=std_logic lab=VSS}
+T {wire estimate} 1000 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1280 880 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1280 850 0 1 {name=l123 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1280 910 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {wire estimate} 1320 920 0 0 0.2 0.2 {}

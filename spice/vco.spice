@@ -6,6 +6,9 @@
 xvaractor P M VTUNE VSS varactor
 xbank P M B0 B1 B2 B3 B4 VDD VSS band_bank
 
+* band centring, the first capacitance to give up when the core grows
+xfixed P M cap_cmim w=3.05u l=3.05u
+
 * estimated tank wiring, 30 fF differential
 xwire_p P VSS cparasitic c=60f
 xwire_m M VSS cparasitic c=60f

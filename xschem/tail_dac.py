@@ -58,7 +58,7 @@ for k in range(4):
 dev += [
     ("nmos", "M32", T("13u", "0.13u", 13), N("BUS", "EN", "GB"), "gate switch, 5 ns"),
     ("nmos", "M33", T("1u", "0.13u", 1), N("GB", "ENB", "VSS"), "gate pull-down"),
-    ("nmos", "M34", T("220u", "2u", 44), N("TAIL", "GB", "VSS"), "11 units, code 0 under 440 mV at 2.6 GHz"),
+    ("nmos", "M34", T("200u", "2u", 40), N("TAIL", "GB", "VSS"), "10 units, code 0 under 440 mV at 2.6 GHz"),
 ]
 index = 35
 for bit in range(5):

@@ -96,9 +96,16 @@ Code 0 above 440 mV at 2.60 GHz with the shielded coil
 ------------------------------------------------------
 With a base current of 13 units the first whole-circuit trim (trim, typ, shielded coil at band code 3) ended
 at code 0 with 511 mV. The tail node's capacitance turns the pair current into pulses, which give about 14%
-more fundamental than the square-wave estimate. The base current was cut to 11 units, and both core pairs
-were widened by half (90 um) so that the loop gain at code 0 stays above 1.1 at fast_hot with the unshielded
-coil (loopgain, fast_hot). The extra 60 fF of core capacitance replaced the fixed band MIM.
+more fundamental than the square-wave estimate. The base current was cut, and the core pairs widened to keep
+the loop gain at code 0 for start-up with the unshielded coil at fast_hot.
+
+Core widened too far
+--------------------
+Pairs of 90 um at 11 units started in 49 ns at fast_hot (startup), but the core then took about 93 fF more
+in oscillation against the 59 fF that the small-signal bench showed, and the band top fell to 2.593 GHz at
+typ with the shielded coil (band, typ). The pairs are 75 um at a base of 10 units (0.20 mA), and the fixed
+MIM gave up 46 fF of its 60 fF. A trial at 10 units with 90 um pairs had started in 63 ns at fast_hot with
+the unshielded coil.
 
 Replica gate at VREF
 --------------------

@@ -45,7 +45,7 @@ foreach c 0 16 31
   op
   * the error is taken against the current that reaches the pin, which the 1 Mohm shunt lowers by about 2%
   let vds_mv = v(tail) * 1000
-  let error_pct = 100 * (i(vtail) / ((13 + $c) * i(viref)) - 1)
+  let error_pct = 100 * (i(vtail) / ((10 + $c) * i(viref)) - 1)
   let vbn_mv = v(vbn) * 1000
   let cm_mv = 500 * (v(p) + v(m))
   let iref_ua = i(viref) * 1e6

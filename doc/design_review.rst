@@ -22,33 +22,40 @@ configuration (``signoff/rictanktrim.toml``), bench and corner.
      - The NMOS pair is cross-coupled through MIM and biased at VBN from a replica, which holds the tail node
        near 150 to 200 mV. The tail mirror is regulated to the tail voltage by an amplifier, because the unit
        device loses 10% from 0.3 to 0.12 V of drain voltage.
-     - Bench core_op at slow_cold, codes 0, 16 and 31 (run once, not a CI row): RUN_R1.
+     - Bench core_op at slow_cold, codes 0, 16 and 31 (run once, not a CI row): tail Vds 207, 167 and 144 mV, tail current -0.82, -0.84 and -0.91% from (10 + code) times the current
+       reaching IREF at codes 0, 16 and 31. The bench's 1 Mohm source impedance takes about 2% of the 20 uA, so
+       against a nominal 20 uA the tail is about 2.7% low.
    * - R2
      - serious
      - fast_hot with the unshielded coil at band code 31: the loop gain at code 0 is about 1.0 for
        practical sizes, so start-up within 200 ns fails.
      - Base current of 13 units (0.26 mA), core pairs sized for gm/Id of at least 16 /V at 85 C.
-     - Row startup at every corner with both coils (CI); bench loopgain at each corner (run once): RUN_R2.
+     - Row startup at every corner with both coils (CI); bench loopgain at each corner (run once): code-0 loop gain against a bottom-of-band stand-in tank of 1.09, 1.20 and 1.02 with the unshielded coil
+       and 1.32, 1.45 and 1.24 with the shielded coil at typ, slow_cold and fast_hot. The plan's target of 1.2
+       is missed with the unshielded coil at typ and fast_hot, and the start-up row is what is judged.
    * - R3
      - serious
      - With its gates on the tank common mode and its well on VTUNE, the varactor never accumulates at typ or
        slow_cold and inverts at the swing trough.
      - Gates coupled through MIM and biased at VTUNE through rppd, source, drain and n-well on VSS.
-     - Bench varactor_cv at each corner (run once): RUN_R3. Rows band_tuning, band_step and band_top (CI).
+     - Bench varactor_cv at each corner (run once): 25.1, 32.9 and 60.0 fF at VTUNE 0.2, 0.6 and 1.0 V at typ, 24.8 to 58.6 fF at slow_cold and
+       25.6 to 61.3 fF at fast_hot, Q at least 41.7. Rows band_tuning, band_step and band_top (CI).
    * - R4
      - serious
      - One LSB is 15 to 30 mV and the detector's rectification drop scales with nkT/q, so with a fixed
        centring the search lands two LSB off or at 356 mV.
      - Replica at about 3.5 times the detector's per-device current, centring +2%, followers at an inversion
        coefficient of 1 or less.
-     - Bench detector_trip at -20, 27 and 85 C at each corner (run once): RUN_R4. Rows trimmed_swing and
+     - Bench detector_trip at -20, 27 and 85 C at each corner (run once): trip at -20, 27 and 85 C of 408.3, 408.7 and 408.2 mV at typ, 404.4, 405.1 and 404.8 mV at
+       slow_cold, 412.7, 412.9 and 412.5 mV at fast_hot, a spread of 0.18% at most (2.45 GHz, shielded coil). Rows trimmed_swing and
        function_typ (CI). The trimsearch rows and the model test with the threshold pinned at 396 and 420 mV
        belong to the model and are not built yet.
    * - R5
      - moderate
      - DET and REP at VREF less a long-channel Vgs sit above the PMOS-input comparator's range.
      - Short-channel followers put DET and REP between 0.2 and 0.45 V.
-     - Bench comparator at each corner at the real common mode (run once): RUN_R5.
+     - Bench comparator at each corner at the real common mode (run once): offset 0.01 mV nominal and 0.46 mV sigma over 10 draws at typ, decision on 0.5 mV in 3.8, 5.2 and
+       3.4 ns at typ, slow_cold and fast_hot.
    * - R6
      - moderate
      - Long followers are not quasi-static at 2.6 GHz, and the kit's default model (rfmode 0) would hide it.
@@ -81,7 +88,9 @@ configuration (``signoff/rictanktrim.toml``), bench and corner.
        swing, so DET exceeds REP with no swing at all and the search ends at code 0.
      - The replica gate sits at VREF and the detector followers are biased from a tap of VREF about 180 mV
        lower.
-     - Bench detector_trip (run once): RUN_S2. Row function_typ (CI).
+     - Bench detector_trip (run once): DET and REP at the trip between 0.24 and 0.44 V over corners and temperatures. The replica gate
+       sits on the upper tap (0.60 V) rather than at VREF, because at VREF the replica's output would leave the
+       comparator's range. Row function_typ (CI).
    * - S3
      - moderate
      - The trim benches named no band point, so a base current 10% high could pass at mid-band while code 0

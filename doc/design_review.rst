@@ -54,7 +54,8 @@ configuration (``signoff/rictanktrim.toml``), bench and corner.
      - moderate
      - DET and REP at VREF less a long-channel Vgs sit above the PMOS-input comparator's range.
      - Short-channel followers put DET and REP between 0.2 and 0.45 V.
-     - Bench comparator at each corner at the real common mode (run once): offset 0.01 mV nominal and 0.46 mV sigma over 10 draws at typ, decision on 0.5 mV in 3.8, 5.2 and
+     - Bench comparator at each corner at the real common mode (run once): offset 0.01 mV nominal and 0.46 mV sigma over 10 draws at typ (that sampled run used the bench before
+       its preconditioning step was moved, which shifts the mean by about 0.27 mV and not the sigma), decision on 0.5 mV in 3.8, 5.2 and
        3.4 ns at typ, slow_cold and fast_hot.
    * - R6
      - moderate

@@ -6,8 +6,8 @@ rictanktrim amplitude trim, whole circuit with the sequencer in the loop
 
 * band point of the corner, picked from its band run: 2.60 GHz on the shielded coil, 2.30 GHz on the
 * unshielded one. The corner is known here only by its supply.
-.param band_code = {pgs > 0.5 ? (vdd < 1.14 ? 0 : vdd < 1.26 ? 3 : 6) : (vdd < 1.14 ? 22 : vdd < 1.26 ? 27 : 31)}
-.param band_vtune = {pgs > 0.5 ? (vdd < 1.14 ? 0.4 : 0.6) : (vdd > 1.26 ? 0.8 : 0.6)}
+.param band_code = {pgs > 0.5 ? (vdd < 1.14 ? 0 : vdd < 1.26 ? 4 : 0) : (vdd < 1.14 ? 18 : vdd < 1.26 ? 21 : 26)}
+.param band_vtune = {pgs > 0.5 ? (vdd < 1.14 ? 0.4 : vdd < 1.26 ? 0.2 : 0.8) : (vdd < 1.26 ? 1.0 : 0.8)}
 .param band_bit0 = {band_code - 2 * floor(band_code / 2)}
 .param band_bit1 = {floor(band_code / 2) - 2 * floor(band_code / 4)}
 .param band_bit2 = {floor(band_code / 4) - 2 * floor(band_code / 8)}

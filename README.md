@@ -1,0 +1,125 @@
+# rictanktrim
+
+rictanktrim is a 2.4 GHz LC VCO hard macro on IHP SG13G2 for radio transceivers. It is built from sg13_lv
+devices, MIM capacitors and poly resistors of the PDK, with the tank coil outside the macro on its P and M
+terminals. The band is set by a 5-bit code that the tester chooses from a measured frequency, and the swing is
+trimmed on chip to 400 mV peak differential: a successive-approximation sequencer steps a 5-bit tail DAC until
+a replica-referenced peak detector and a StrongARM comparator say that the swing has reached the threshold.
+
+The trim is ratiometric. The detector followers are AC-coupled to the tank and biased from a tap of VREF, and
+the replica follower that faces them sits on a higher tap of the same divider and runs at three times the
+detector's per-device current. Follower Vgs, tank common mode and supply cancel, and so does the
+rectification drop over temperature, so the threshold is set by VREF and one resistor ratio.
+
+## Block diagram
+
+```
+              VTUNE           BAND[4:0]
+                |                 |
+          +----------+     +-----------+     +------+
+   P,M ---| varactor |-----| band_bank |-----| coil |   outside, on the P and M terminals
+          +----------+     +-----------+     +------+
+   P,M ---| vco_core |--- TAIL ---| tail_dac |<--- IREF, EN, tail code
+          +----------+            +----------+
+   P,M ---| cml_buffer |---> OUTP, OUTM (20 fF each)
+   P,M ---| amp_detector |--- DET, REP --->| strongarm |--- ABOVE --->| tail_sar |---> TAIL[4:0], DONE
+          +--------------+                 +-----------+             +----------+
+                 ^ VREF                          ^ CLK       CLK, RST_N, START, TAIL_SEL, TAIL_SET[4:0]
+```
+
+## Ports
+
+| Port | Direction | Range or level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | one supply for analog and logic |
+| P, M | analog | | tank terminals for the outside coil |
+| EN | input | CMOS | enables the tail current |
+| BAND[4:0] | input | CMOS | band code, set by the tester |
+| VTUNE | analog input | 0.2 to 1.0 V | varactor tuning, frequency falls as VTUNE rises |
+| IREF | analog input | 20 uA into the pin | reference current for every bias |
+| VREF | analog input | 0.80 V | amplitude reference |
+| CLK | input | 40 MHz CMOS | comparator and sequencer clock |
+| RST_N | input | CMOS, active low | holds the sequencer's code at 0 |
+| START | input | CMOS | starts the amplitude search on its rising edge |
+| TAIL_SEL | input | CMOS | when high, the tail DAC follows TAIL_SET, with no clock |
+| TAIL_SET[4:0] | input | CMOS | stored tail code |
+| TAIL[4:0], DONE | outputs | CMOS | tail code in use and end of search |
+| OUTP, OUTM | outputs | CML | buffered tank signal to a divider input of 20 fF per side |
+
+## Tester procedure
+
+1. Power up with RST_N low, EN high, VREF at 0.80 V, IREF at 20 uA and CLK at 40 MHz.
+2. Measure the frequency at VTUNE 0.6 V and set BAND to the code nearest the channel.
+3. Release RST_N, then raise START. DONE rises 26 clocks after START is sampled, and TAIL[4:0] then holds the
+   trimmed code. Store it with the band code.
+4. In the product, drive TAIL_SET[4:0] from the stored code and hold TAIL_SEL high. The DAC follows TAIL_SET
+   directly, so neither CLK nor VREF is needed, and RST_N may stay low.
+
+## Results
+
+Every transistor figure comes from the schematic (nothing is drawn yet), from the configuration
+`signoff/rictanktrim.toml`, bench and corner as named. unsh. is the unshielded coil (pgs 0), PGS the patterned
+ground shield coil (pgs 1). The trim runs set the band at 2.30 GHz on the unshielded coil and 2.60 GHz on the
+shielded one.
+
+| Row | Limit | typ | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| tank Q at 2.44 GHz (model) | reported | 6.95 unsh., 9.38 PGS | | | `python3 -m model.tank` |
+| startup, 90% of final swing after EN, code 0 | at most 200 ns | 77.3 unsh., 32.2 PGS | 81.8 unsh., 46.5 PGS | 64.3 unsh., 27.1 PGS | bench startup |
+| band_bottom, lowest frequency | at most 2.30 GHz | 2.192 unsh., 2.189 PGS | 2.148 unsh., 2.146 PGS | 2.236 unsh., 2.229 PGS | bench band |
+| band_top, highest frequency | at least 2.60 GHz | 2.672 unsh., 2.653 PGS | 2.642 unsh., 2.616 PGS | 2.689 unsh., 2.663 PGS | bench band |
+| band_step, largest adjacent step | at most 1.2% | 1.017 unsh., 0.962 PGS | 1.107 unsh., 1.030 PGS | 0.890 unsh., 0.828 PGS | bench band |
+| band_tuning, smallest tuning of a code | at least 2% | 2.788 unsh., 2.748 PGS | 2.146 unsh., 2.471 PGS | 3.022 unsh., 2.877 PGS | bench band |
+| function_typ, trimmed swing | 360 to 440 mV | 394.7 unsh. (code 7), 397.1 PGS (code 0) | | | bench trim |
+| trimmed_swing | 360 to 440 mV | as above | 402.7 unsh. (code 7), 418.9 PGS (code 0) | 407.5 unsh. (code 8), 381.0 PGS (code 0) | bench trim |
+| power at the trimmed code | at most 3.6 mW at typ | 1.59 unsh., 1.42 PGS | | | bench trim |
+| agreement, trim_code, trim_swing | | not built yet | | | pending |
+| logic_bench, logic_reset, flow rows | | not built yet | | | pending |
+| phase noise (stretch) | at most -105 dBc/Hz | not built yet | | | |
+
+Typical figures at the trim point: DONE 906 ns into the run, 26 clocks after START is sampled, and the CML buffer
+gives 524 to 529 mV peak differential into 20 fF per side (bench trim, typ).
+
+
+## Verification
+
+The machine's sign-off command, `signoff`, is a tool that the project needs (`signoff help`). It runs the
+benches at the corners of the configuration and holds every figure to the specification. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`, which lists every row, cell and fault not yet met or built, with its reason.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists from the xschem schematics, and the sequencer compiled for ngspice's d_cosim |
+| `make run` | the whole-circuit trim at typical with the shielded coil; prints the chosen code, swing and power |
+| `make test` | the project's own tests: coil model and the directed sequencer testbench |
+| `bash .ci/run` | build, tests, `signoff run` on every configuration in `signoff/`, and the pending list |
+
+Tools used from the machine: ngspice 45 with d_cosim, xschem, Icarus Verilog, the IHP SG13G2 PDK under
+`$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`. `make test` installs pytest into `build/venv`.
+
+| Bench | Deck | Runs | CPU per run |
+|---|---|---|---|
+| startup | bench/startup.spice | 6 (3 corners, 2 coils) | about 6 min |
+| band | bench/band.spice | 6 | 16 to 22 min |
+| trim | bench/trim.spice | 6 | 12 to 16 min |
+
+Each run is one single-threaded ngspice process. The times were taken with six to eight runs sharing the
+8 cores of the development machine (signoff sim, one corner at a time). CI_WALL
+
+## Layout
+
+Nothing is drawn yet. The core, tail DAC, varactor and band bank are to be laid out in Magic Tcl and their
+extraction used in the transistor rows. Until then every transistor figure comes from the schematic.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| xschem | leaf cells; some are written by the script beside them, which says so |
+| spice | the coil model, the tank side (`vco`) and the macro (`rictanktrim`), hand-written |
+| rtl | the sequencer and its d_cosim wrapper |
+| bench | ngspice decks of the rows and of the blocks |
+| model | the Python model, so far the coil and tank Q |
+| signoff | the sign-off configuration, its locked limits and the pending list |
+| doc | design review and design failures |

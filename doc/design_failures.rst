@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures come from the schematic.
+Each entry gives what failed, its cause and the fix. Figures come from the schematic, from the configuration
+``signoff/rictanktrim.toml`` where a bench is named, and otherwise from scratch ngspice runs of the block
+that are not committed.
 
 Band bank pull resistors in every slice
 ---------------------------------------

@@ -97,8 +97,10 @@ configuration (``signoff/rictanktrim.toml``), bench and corner.
      - The trim benches named no band point, so a base current 10% high could pass at mid-band while code 0
        gives 451 mV at 2.60 GHz with the shielded coil.
      - The trim bench sets BAND and VTUNE at each corner for 2.60 GHz with the shielded coil and 2.30 GHz with
-       the unshielded coil, from the band run of that corner.
-     - Rows trimmed_swing and function_typ (CI). The trimsearch bench will take the same points.
+       the unshielded coil, from the band run of that corner. The case held here: at 13 base units code 0 gave
+       511 mV at typ with the shielded coil. The base is now 10 units, and code 0 gives 396.2, 418.9 and
+       399.7 mV at typ, slow_cold and fast_hot there, with no lower code to fall back on.
+     - Rows trimmed_swing and function_typ (CI, bench trim). The trimsearch bench will take the same points.
    * - N1
      - serious
      - The coil's Rp went straight to VSS, so the PMOS pair drove about 0.5 mA of DC into it. With the

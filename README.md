@@ -70,15 +70,17 @@ shielded one.
 | band_top, highest frequency | at least 2.60 GHz | 2.672 unsh., 2.653 PGS | 2.642 unsh., 2.616 PGS | 2.689 unsh., 2.663 PGS | bench band |
 | band_step, largest adjacent step | at most 1.2% | 1.017 unsh., 0.962 PGS | 1.107 unsh., 1.030 PGS | 0.890 unsh., 0.828 PGS | bench band |
 | band_tuning, smallest tuning of a code | at least 2% | 2.788 unsh., 2.748 PGS | 2.146 unsh., 2.471 PGS | 3.022 unsh., 2.877 PGS | bench band |
-| function_typ, trimmed swing | 360 to 440 mV | 394.7 unsh. (code 7), 397.1 PGS (code 0) | | | bench trim |
-| trimmed_swing | 360 to 440 mV | as above | 402.7 unsh. (code 7), 418.9 PGS (code 0) | 407.5 unsh. (code 8), 381.0 PGS (code 0) | bench trim |
+| function_typ, trimmed swing | 360 to 440 mV | 402.9 unsh. (code 7), 396.2 PGS (code 0) | | | bench trim |
+| trimmed_swing | 360 to 440 mV | as above | 405.4 unsh. (code 7), 418.9 PGS (code 0) | 396.0 unsh. (code 7), 399.7 PGS (code 0) | bench trim |
 | power at the trimmed code | at most 3.6 mW at typ | 1.59 unsh., 1.42 PGS | | | bench trim |
 | agreement, trim_code, trim_swing | | not built yet | | | pending |
 | logic_bench, logic_reset, flow rows | | not built yet | | | pending |
 | phase noise (stretch) | at most -105 dBc/Hz | not built yet | | | |
 
 Typical figures at the trim point: DONE 906 ns into the run, 26 clocks after START is sampled, and the CML buffer
-gives 524 to 529 mV peak differential into 20 fF per side (bench trim, typ).
+gives 525 to 534 mV peak differential into 20 fF per side (bench trim, typ). With the shielded coil the
+search ends at code 0 at every corner, because code 0 already gives 396 to 419 mV at 2.60 GHz. That is
+inside the limit but leaves no code below it, which the design review lists under S3.
 
 
 ## Verification

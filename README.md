@@ -107,7 +107,9 @@ Tools used from the machine: ngspice 45 with d_cosim, xschem, Icarus Verilog, th
 | trim | bench/trim.spice | 6 | 12 to 16 min |
 
 Each run is one single-threaded ngspice process. The times were taken with six to eight runs sharing the
-8 cores of the development machine (signoff sim, one corner at a time). CI_WALL
+8 cores of the development machine (signoff sim, one corner at a time). The whole of `.ci/run` took 2408 s
+(40 minutes) of wall time on 8 cores, and its `signoff run` gave the same figures as the table above, with
+the verdict SIGNOFF OPEN: every built row is met and the rows not built yet stand in `signoff/pending`.
 
 ## Layout
 

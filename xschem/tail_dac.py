@@ -2,13 +2,14 @@
 
 from pathlib import Path
 
-from schematic import write
-N = lambda d, g, s, b="VSS": {"D": d, "G": g, "S": s, "B": b}
-P = lambda s, g, d, b="VDD": {"S": s, "G": g, "D": d, "B": b}
-T = lambda w, l, ng: {"w": w, "l": l, "ng": ng}
+from sheet import Sheet
+
+N = lambda d, g, s, b="VSS": [d, g, s, b]
+P = lambda s, g, d, b="VDD": [s, g, d, b]
+T = lambda w, l, ng: f"w={w} l={l} ng={ng}"
 UNIT = T("20u", "2u", 4)
-ports = [("io", "TAIL"), ("io", "IBN"), ("io", "IREF"), ("in", "VBN"), ("in", "EN"),
-         ("in", "B0"), ("in", "B1"), ("in", "B2"), ("in", "B3"), ("in", "B4"), ("io", "VDD"), ("io", "VSS")]
+ports = [("iopin", "TAIL"), ("iopin", "IBN"), ("iopin", "IREF"), ("ipin", "VBN"), ("ipin", "EN"),
+         ("ipin", "B0"), ("ipin", "B1"), ("ipin", "B2"), ("ipin", "B3"), ("ipin", "B4"), ("iopin", "VDD"), ("iopin", "VSS")]
 dev = []
 # control inverters
 for name, a, y, index in [("EN", "EN", "ENB", 0)] + [(f"B{i}", f"B{i}", f"B{i}B", i + 1) for i in range(5)]:
@@ -34,8 +35,8 @@ dev += [
 ]
 # error amplifier: db against the filtered tail
 dev += [
-    ("rhigh", "R1", {"w": "0.5u", "l": "36u"}, {"P": "TAIL", "M": "TAILF"}, "100k, with C1 60 ns"),
-    ("cmim", "C1", {"w": "20u", "l": "20u"}, {"c0": "TAILF", "c1": "VSS"}, "600 fF, removes 2f ripple"),
+    ("rhigh", "R1", "w=0.5u l=36u", ["TAIL", "TAILF"], "100k, with C1 60 ns"),
+    ("cap", "C1", "w=20u l=20u", ["TAILF", "VSS"], "600 fF, removes 2f ripple"),
     ("pmos", "M16", T("20u", "0.13u", 4), P("SA", "TAILF", "VSS"), "level shift, 0.15 V input"),
     ("pmos", "M17", T("20u", "2u", 4), P("VDD", "N1", "XA1"), "shifter bias"),
     ("pmos", "M18", T("20u", "0.5u", 4), P("XA1", "VBP", "SA"), "shifter bias cascode"),
@@ -47,8 +48,8 @@ dev += [
     ("nmos", "M24", UNIT, N("OT", "IREF", "VSS"), "20 uA tail"),
     ("pmos", "M25", T("80u", "4u", 16), P("VDD", "XA", "XA"), "load, weak inversion"),
     ("pmos", "M26", T("80u", "4u", 16), P("VDD", "XA", "VC"), "load, weak inversion"),
-    ("cmim", "C2", {"w": "20u", "l": "20u"}, {"c0": "VC", "c1": "CZ"}, "0.6 pF miller, 9 to 17% overshoot"),
-    ("rppd", "R2", {"w": "1u", "l": "8u"}, {"P": "CZ", "M": "DB"}, "2k nulling zero"),
+    ("cap", "C2", "w=20u l=20u", ["VC", "CZ"], "0.6 pF miller, 9 to 17% overshoot"),
+    ("res", "R2", "w=1u l=8u", ["CZ", "DB"], "2k nulling zero"),
 ]
 # bus follower
 dev += [("nmos", "M27", T("160u", "0.13u", 16), N("VDD", "VC", "BUS"), "bus driver, low vgs at ss")]
@@ -74,9 +75,13 @@ for bit in range(5):
 dev.append(("nmos", f"M{index}", UNIT, N("IBN", "IREF", "VSS"), "vbn replica feed, always on"))
 # wire loads
 dev += [
-    ("cpara", "C3", {"c": "20f"}, {"c0": "BUS", "c1": "VSS"}, "bus wiring"),
-    ("cpara", "C4", {"c": "10f"}, {"c0": "TAIL", "c1": "VSS"}, "tail strap"),
-    ("cpara", "C5", {"c": "5f"}, {"c0": "IREF", "c1": "VSS"}, "bias line"),
-    ("cpara", "C6", {"c": "3f"}, {"c0": "DB", "c1": "VSS"}, "sense node"),
+    ("para", "C3", "C=20f", ["BUS", "VSS"], "bus wiring"),
+    ("para", "C4", "C=10f", ["TAIL", "VSS"], "tail strap"),
+    ("para", "C5", "C=5f", ["IREF", "VSS"], "bias line"),
+    ("para", "C6", "C=3f", ["DB", "VSS"], "sense node"),
 ]
-write(Path(__file__).with_name("tail_dac.sch"), ports, dev, columns=8)
+sheet = Sheet()
+sheet.pins(ports)
+for kind, name, size, nets, reason in dev:
+    sheet.device(kind, name, nets, size, reason)
+sheet.write(Path(__file__).with_name("tail_dac.sch"))

@@ -19,13 +19,13 @@ s.device("cap", "C2", ["M", "GM"], "w=18e-6 l=18e-6", "coupling, 10x follower ga
 s.device("res", "R1", ["GP", "TAPD"], "w=0.5e-6 l=58e-6", "30k, settles gate in 20 ns")
 s.device("res", "R2", ["GM", "TAPD"], "w=0.5e-6 l=58e-6", "30k, settles gate in 20 ns")
 n = 0
-for side, gate in (("P", "GP"), ("M", "GM")):
+for gate in ("GP", "GM"):
     for i in range(NDET):
         n += 1
         s.device("nmos", f"M{n}", ["VDD", gate, "DET", "VSS"], FOL, "short for 2.6 GHz, wide for match" if i == 0 else "same unit, averages dl")
 for i in range(NREP):
     n += 1
-    s.device("nmos", f"M{n}", ["VDD", "GREP", "REP", "VSS"], FOL, "replica, same unit" if i == 0 else "replica, same unit")
+    s.device("nmos", f"M{n}", ["VDD", "GREP", "REP", "VSS"], FOL, "replica, same unit")
 s.device("cap", "C3", ["GREP", "VSS"], "w=18e-6 l=18e-6", "replica coupling, matches C1")
 s.device("cap", "C4", ["GREP", "VSS"], "w=18e-6 l=18e-6", "replica coupling, matches C2")
 s.device("res", "R3", ["GREP", "TAPR"], "w=0.5e-6 l=58e-6", "matches R1")

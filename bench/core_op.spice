@@ -2,13 +2,7 @@
 .param pgs=1
 .param code=0
 .include spice/coil.spice
-
-* stand-in for the varactor, band bank, detector, buffer and wiring at the bottom of the band
-.subckt tank_standin P M VSS
-xcp P VSS cap_cmim w=22.78u l=22.78u m=1
-xcm M VSS cap_cmim w=22.78u l=22.78u m=1
-xrloss P M VSS rppd w=1u l=12u m=1 b=0
-.ends
+.include tank_standin.spice
 
 vdd vdd 0 {vdd}
 xcore p m tail vbn ibn vdd 0 vco_core

@@ -1,14 +1,7 @@
 * loopgain: small-signal loop gain of vco_core at tail code 0, bottom of the band
 .param pgs=0
 .include spice/coil.spice
-
-* stand-in for the varactor (VTUNE 1.0 V), band bank (code 31), detector, buffer, wiring and fixed MIM
-* 391 fF differential, and a loss of a fifth of the tank resistance
-.subckt tank_standin P M VSS
-xcp P VSS cap_cmim w=22.78u l=22.78u m=1
-xcm M VSS cap_cmim w=22.78u l=22.78u m=1
-xrloss P M VSS rppd w=1u l=12u m=1 b=0
-.ends
+.include tank_standin.spice
 
 vdd vdd 0 {vdd}
 xcore p m tail vbn ibn vdd 0 vco_core

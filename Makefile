@@ -6,15 +6,18 @@ SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := vco_core tail_dac varactor band_bank amp_detector strongarm cml_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/rictanktrim.toml
 
-.PHONY: all netlists cosim run test signoff clean
+.PHONY: all netlists layout cosim run test signoff clean
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 .DELETE_ON_ERROR:
 
-all: netlists cosim
+all: netlists layout cosim
 
 netlists: $(NETLISTS)
 
@@ -23,6 +26,14 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+layout: $(LAYOUTS)
+
+# one Magic script a drawn cell, run in the output folder; it writes CELL.gds there
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "no $@ written"; tail -20 $(@D)/$*.log; exit 1; }
 
 # whole-circuit trim at typical with the shielded coil
 run: all

@@ -10,8 +10,9 @@ DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/rictanktrim.toml
+RUN_MINUTES := 14
 
-.PHONY: all netlists layout cosim run test signoff clean
+.PHONY: all netlists layout rules cosim run test signoff clean
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -30,21 +31,30 @@ build/xschem/%.spice: xschem/%.sch
 layout: $(LAYOUTS)
 
 # one Magic script a drawn cell, run in the output folder; it writes CELL.gds there
-build/gds/%.gds: layout/%.tcl
+# Magic leaves the resistor marker layers out, so they are added afterwards
+build/gds/%.gds: layout/%.tcl layout/resistor_layers.py
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "no $@ written"; tail -20 $(@D)/$*.log; exit 1; }
+	"$${PYTHON_EXE:?PYTHON_EXE must name the Python with the klayout module}" layout/resistor_layers.py $@
+
+# latch-up tie distance and wide-line space, measured by the project's own script
+rules: $(LAYOUTS) $(VENV)/.done
+	@test -n "$(LAYOUTS)" || { echo "no layout to measure"; exit 1; }
+	@status=0; for gds in $(LAYOUTS); do echo "$$gds"; \
+	  $(PYTHON) layout/rules.py $$gds || status=1; done; exit $$status
 
 # whole-circuit trim at typical with the shielded coil
 run: all
-	signoff sim $(CONFIG) trim --corner typ --at pgs=1 --out build/signoff/run | grep -E '^ *(code|swing_mv|power_mw) ='
+	@echo "trim at typ with the shielded coil: one ngspice run of about $(RUN_MINUTES) minutes"
+	signoff sim $(CONFIG) trim --corner typ --at pgs=1 --out build/signoff/run
 
 test: $(VENV)/.done cosim
 	$(PYTHON) -m pytest -q tests
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q pytest
+	$(VENV)/bin/pip install -q pytest klayout
 	touch $@
 
 signoff: all

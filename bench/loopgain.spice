@@ -1,54 +1,69 @@
-* loopgain: small-signal loop gain of vco_core at tail code 0, bottom of the band
+* loopgain: code-0 loop gain of the core on the real tank side, band code 31, VTUNE 1.0 V
 .param pgs=0
-.include spice/coil.spice
-.include tank_standin.spice
+.include ../spice/coil.spice
+.include ../spice/vco.spice
 
 vdd vdd 0 {vdd}
-xcore p m tail vbn ibn vdd 0 vco_core
-xdac tail ibn iref vbn en 0 0 0 0 0 vdd 0 tail_dac
+iref_source 0 iref 20u
+riref_source iref 0 1meg
+vref_source vref_drive 0 0.8
+rvref_source vref_drive vref 1k
+vtune_source vtune_drive 0 1.0
+rvtune_source vtune_drive vtune 1k
+
+* band code 31 and tail code 0 through kit buffers
+vhigh high_drive 0 {vdd}
+vlow low_drive 0 0
+rhigh high_drive high_pin 200
+rlow low_drive low_pin 200
+xband_buf0 b0 high_pin vdd 0 sg13g2_buf_1
+xband_buf1 b1 high_pin vdd 0 sg13g2_buf_1
+xband_buf2 b2 high_pin vdd 0 sg13g2_buf_1
+xband_buf3 b3 high_pin vdd 0 sg13g2_buf_1
+xband_buf4 b4 high_pin vdd 0 sg13g2_buf_1
+xtail_buf t0 low_pin vdd 0 sg13g2_buf_1
+xen_buf en high_pin vdd 0 sg13g2_buf_1
+xclk_buf clk low_pin vdd 0 sg13g2_buf_2
+
+* whole tank side with the coil
 xcoil p m 0 coil
-xtank p m 0 tank_standin
+xdut p m vtune iref vref en t0 t0 t0 t0 t0 b0 b1 b2 b3 b4 clk above outp outm vdd 0 vco
+xload_p outp 0 cap_cmim w=3.65u l=3.65u
+xload_m outm 0 cap_cmim w=3.65u l=3.65u
 itest m p dc 0 ac 1
 
-* the same tank alone, to split the admittance
+* the same tank side less the core, to split the admittance. The tail DAC stays for the bias lines with
+* its tail off, and 100 Mohm hold P and M at the core's common mode.
 xcoil_ref tp tm 0 coil
-xtank_ref tp tm 0 tank_standin
+xload_ref tp tm vtune iref_ref vref b0 b1 b2 b3 b4 clk above_ref toutp toutm vdd 0 vco_load
+xdac_ref tail_ref ibn_ref iref_ref vbn_ref low_pin t0 t0 t0 t0 t0 vdd 0 tail_dac
+iref_ref_source 0 iref_ref 20u
+riref_ref_source iref_ref 0 1meg
+bcm cm 0 v = 0.5 * (v(p) + v(m))
+rcm_p tp cm 100meg
+rcm_m tm cm 100meg
+xload_ref_p toutp 0 cap_cmim w=3.65u l=3.65u
+xload_ref_m toutm 0 cap_cmim w=3.65u l=3.65u
 itest_ref tm tp dc 0 ac 1
-
-iref 0 iref 20u
-rref iref 0 1meg
-ven en_drive 0 {vdd}
-ren en_drive en 1k
 
 .control
 option num_threads=1
-foreach shield 0 1
-  alterparam pgs=$shield
-  reset
-  destroy all
-  ac lin 2001 1.5g 3.5g
-  let y_total = 1 / (v(p) - v(m))
-  let y_tank = 1 / (v(tp) - v(tm))
-  let y_core = y_total - y_tank
-  let im_total = imag(y_total)
-  let gain = -real(y_core) / real(y_tank)
-  let r_tank = 1 / real(y_tank)
-  let c_core = imag(y_core) / (2 * pi * frequency) * 1e15
-  meas ac f0 when im_total=0 cross=1
-  meas ac lg find gain at=f0
-  meas ac rt find r_tank at=f0
-  meas ac cc find c_core at=f0
-  let f_ghz = f0 / 1e9
-  if $shield = 0
-    echo loopgain = $&lg
-    echo f_ghz = $&f_ghz
-    echo tank_r_ohm = $&rt
-    echo core_cdiff_ff = $&cc
-  else
-    echo loopgain_pgs1 = $&lg
-    echo f_pgs1_ghz = $&f_ghz
-    echo tank_r_pgs1_ohm = $&rt
-  end
-end
+ac lin 1001 1.8g 3.0g
+let y_total = 1 / (v(p) - v(m))
+let y_tank = 1 / (v(tp) - v(tm))
+let y_core = y_total - y_tank
+let im_total = imag(y_total)
+let gain = -real(y_core) / real(y_tank)
+let r_tank = 1 / real(y_tank)
+let c_core = imag(y_core) / (2 * pi * frequency) * 1e15
+meas ac f0 when im_total=0 cross=1
+meas ac loop find gain at=f0
+meas ac rt find r_tank at=f0
+meas ac cc find c_core at=f0
+let f_ghz = f0 / 1e9
+echo "loop_gain = $&loop"
+echo "f_ghz = $&f_ghz"
+echo "tank_r_ohm = $&rt"
+echo "core_cdiff_ff = $&cc"
 .endc
 .end

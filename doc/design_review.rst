@@ -67,8 +67,8 @@ configuration (``signoff/rictanktrim.toml``), bench and corner.
      - A comparator sharing CLK with the sequencer decided 75 to 87.5 ns after a code change, short of the
        100 ns chain of DAC bias, envelope and hold capacitor.
      - The comparator decides on the falling edge, the settle count is 5, the decision comes 112.5 ns after the
-       code change, and DONE comes 26 clocks after START.
-     - Directed sequencer testbench (make test) checks DONE at 26 clocks. Row function_typ (CI). The check of
+       code change, and DONE comes 27 clocks after START (two synchroniser stages and the edge detector).
+     - Directed sequencer testbench (make test) checks DONE at 27 clocks. Row function_typ (CI). The check of
        DET less REP at the decision against its final value is not built yet (listed as pending).
    * - R8
      - moderate

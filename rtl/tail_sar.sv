@@ -13,18 +13,20 @@ module tail_sar (
 
     localparam logic [2:0] SETTLE_LAST = 3'd4;
 
-    logic       start_seen, start_armed;
+    logic       start_meta, start_seen, start_armed;
     logic       busy;
     logic [4:0] code, trial;
     logic [2:0] settle;
 
-    // start edge, one register stage
+    // start synchroniser, two stages before the edge detector
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            start_meta  <= 1'b0;
             start_seen  <= 1'b0;
             start_armed <= 1'b0;
         end else begin
-            start_seen  <= start;
+            start_meta  <= start;
+            start_seen  <= start_meta;
             start_armed <= start_seen;
         end
     end

@@ -29,16 +29,21 @@ module tail_sar_tb;
 
     task automatic search(input int limit);
         int edges;
+        bit cleared;
         threshold = limit;
         @(negedge clk) start = 1'b1;
         @(posedge clk);
         edges = 0;
+        cleared = 1'b0;
+
+        // done of the previous search holds until the synchronised start clears it
         do begin
             @(posedge clk);
             edges++;
             #1;
-        end while (!done && edges < 40);
-        check(edges == 26, $sformatf("done %0d clocks after start is seen", edges));
+            if (!done) cleared = 1'b1;
+        end while (!(cleared && done) && edges < 40);
+        check(edges == 27, $sformatf("done %0d clocks after start is first sampled", edges));
         check(tail == ((limit > 0) ? ((limit > 31) ? 31 : limit - 1) : 0), "highest code below the threshold");
         @(negedge clk) start = 1'b0;
         repeat (2) @(posedge clk);

@@ -50,7 +50,7 @@ rectification drop over temperature, so the threshold is set by VREF and one res
 
 1. Power up with RST_N low, EN high, VREF at 0.80 V, IREF at 20 uA and CLK at 40 MHz.
 2. Measure the frequency at VTUNE 0.6 V and set BAND to the code nearest the channel.
-3. Release RST_N, then raise START. DONE rises 26 clocks after START is sampled, and TAIL[4:0] then holds the
+3. Release RST_N, then raise START. DONE rises 27 clocks after START is sampled, and TAIL[4:0] then holds the
    trimmed code. Store it with the band code.
 4. In the product, drive TAIL_SET[4:0] from the stored code and hold TAIL_SEL high. The DAC follows TAIL_SET
    directly, so neither CLK nor VREF is needed, and RST_N may stay low.
@@ -77,7 +77,7 @@ shielded one.
 | logic_bench, logic_reset, flow rows | | not built yet | | | pending |
 | phase noise (stretch) | at most -105 dBc/Hz | not built yet | | | |
 
-Typical figures at the trim point: DONE 906 ns into the run, 26 clocks after START is sampled, and the CML buffer
+Typical figures at the trim point: DONE 27 clocks after START is sampled, and the CML buffer
 gives 525 to 534 mV peak differential into 20 fF per side (bench trim, typ). With the shielded coil the
 search ends at code 0 at every corner, because code 0 already gives 396 to 419 mV at 2.60 GHz. That is
 inside the limit but leaves no code below it, which the design review lists under S3.

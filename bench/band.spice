@@ -1,10 +1,11 @@
-rictanktrim band coverage, band code stepped at VTUNE 0.2 V and 1.0 V
+rictanktrim band coverage on the tank side, band code stepped at VTUNE 1.0 V and then at 0.2 V
 .param pgs=1
-.param point=16n
+.param point=12n
 .param first=60n
 .param edge=200p
+.param vt=1.0
 .include ../spice/coil.spice
-.include ../spice/rictanktrim.spice
+.include ../spice/vco.spice
 
 * supply and references
 vdd vdd 0 {vdd}
@@ -12,45 +13,47 @@ iref_source 0 iref 20u
 riref_source iref 0 1meg
 vref_source vref_drive 0 0.8
 rvref_source vref_drive vref 1k
+vtune_source vtune_drive 0 {vt}
 rvtune_source vtune_drive vtune 1k
 
-* VTUNE starts at 1.0 V and steps to 0.2 V after point 31. The varactor's bias network settles with
-* about 45 ns, so points 32 to 44 are left to it and the 32 codes at 0.2 V are taken from points 45 to 76.
-vtune_source vtune_drive 0 pwl(0 1.0 {first + 32 * point} 1.0 {first + 32 * point + 1n} 0.2)
-
-* band code counts up one code a point, through the macro's input buffers
+* band code counts up one code a point, through kit buffers
 vband0 band0_drive 0 pulse(0 {vdd} {first + point} {edge} {edge} {point - edge} {2 * point})
 vband1 band1_drive 0 pulse(0 {vdd} {first + 2 * point} {edge} {edge} {2 * point - edge} {4 * point})
 vband2 band2_drive 0 pulse(0 {vdd} {first + 4 * point} {edge} {edge} {4 * point - edge} {8 * point})
 vband3 band3_drive 0 pulse(0 {vdd} {first + 8 * point} {edge} {edge} {8 * point - edge} {16 * point})
 vband4 band4_drive 0 pulse(0 {vdd} {first + 16 * point} {edge} {edge} {16 * point - edge} {32 * point})
-rband0 band0_drive band0 200
-rband1 band1_drive band1 200
-rband2 band2_drive band2 200
-rband3 band3_drive band3 200
-rband4 band4_drive band4 200
+rband0 band0_drive band0_pin 200
+rband1 band1_drive band1_pin 200
+rband2 band2_drive band2_pin 200
+rband3 band3_drive band3_pin 200
+rband4 band4_drive band4_pin 200
+xband_buf0 b0 band0_pin vdd 0 sg13g2_buf_1
+xband_buf1 b1 band1_pin vdd 0 sg13g2_buf_1
+xband_buf2 b2 band2_pin vdd 0 sg13g2_buf_1
+xband_buf3 b3 band3_pin vdd 0 sg13g2_buf_1
+xband_buf4 b4 band4_pin vdd 0 sg13g2_buf_1
 
-* tail code 12 from the stored-code path, sequencer in reset
+* tail code 12 and enable through kit buffers
 vhigh high_drive 0 {vdd}
 vlow low_drive 0 0
+rhigh high_drive high_pin 200
+rlow low_drive low_pin 200
 ven en_drive 0 pwl(0 0 2n 0 2.2n {vdd})
-ren en_drive en 200
-rrst low_drive rst_n 200
-rstart low_drive start 200
-rsel high_drive tail_sel 200
-rset0 low_drive tail_set0 200
-rset1 low_drive tail_set1 200
-rset2 high_drive tail_set2 200
-rset3 high_drive tail_set3 200
-rset4 low_drive tail_set4 200
+ren en_drive en_pin 200
+xen_buf en en_pin vdd 0 sg13g2_buf_1
+xtail_buf0 t0 low_pin vdd 0 sg13g2_buf_1
+xtail_buf1 t1 low_pin vdd 0 sg13g2_buf_1
+xtail_buf2 t2 high_pin vdd 0 sg13g2_buf_1
+xtail_buf3 t3 high_pin vdd 0 sg13g2_buf_1
+xtail_buf4 t4 low_pin vdd 0 sg13g2_buf_1
 vclk clk_drive 0 pulse(0 {vdd} 5n {edge} {edge} 12.3n 25n)
-rclk clk_drive clk 200
+rclk clk_drive clk_pin 200
+xclk_buf clk clk_pin vdd 0 sg13g2_buf_2
 
-* macro, coil and divider loads
+* tank side, coil, comparator and divider loads
 xcoil p m 0 coil
-xdut vdd 0 p m en band0 band1 band2 band3 band4 vtune iref vref clk rst_n start
-+ tail_sel tail_set0 tail_set1 tail_set2 tail_set3 tail_set4 tail0 tail1 tail2 tail3 tail4 done outp outm
-+ rictanktrim
+xdut p m vtune iref vref en t0 t1 t2 t3 t4 b0 b1 b2 b3 b4 clk above outp outm vdd 0 vco
+xabove_buf above_out above vdd 0 sg13g2_buf_1
 xload_p outp 0 cap_cmim w=3.65u l=3.65u
 xload_m outm 0 cap_cmim w=3.65u l=3.65u
 
@@ -59,41 +62,40 @@ ikick p m pulse(0 20u 3n 100p 100p 1n 1)
 
 .control
 save p m
-let points = 77
-let settle = 13
-tran 10p 1300n 0 10p
-let diff = v(p) - v(m)
+let codes = 32
+let frequency = vector(2 * codes)
 
-* 16 periods in the last 9.5 ns of each point, after the MSB switch nodes have moved
-let frequency = vector(points)
-let index = 0
-while index < points
-  let start = 60n + index * 16n + 6.5n
-  let ta = -1
-  let tb = -1
-  meas tran ta when diff=0 rise=1 td=$&start
-  meas tran tb when diff=0 rise=17 td=$&start
-  if tb le ta
-    echo "Error: band point $&index has no period"
-    quit 1
+* one run at VTUNE 1.0 V, then one at 0.2 V; 8 periods from 6.5 ns into each point, after the
+* MSB switch nodes have moved
+let run = 0
+while run < 2
+  if run = 1
+    alterparam vt = 0.2
+    reset
   end
-  let frequency[index] = 16 / (tb - ta)
-  let index = index + 1
+  tran 10p 444n 0 10p
+  let diff = v(p) - v(m)
+  let code = 0
+  while code < codes
+    let start = 60n + code * 12n + 6.5n
+    let ta = -1
+    let tb = -1
+    meas tran ta when diff=0 rise=1 td=$&start
+    meas tran tb when diff=0 rise=9 td=$&start
+    if tb le ta
+      echo "Error: band code $&code has no period"
+      quit 1
+    end
+    let frequency[run * codes + code] = 8 / (tb - ta)
+    let code = code + 1
+  end
+  destroy tran1
+  let run = run + 1
 end
 
 * frequency against band code at each VTUNE
 let tuned_high = frequency[0,31]
-let tuned_low = vector(32)
-let code = 0
-while code < 32
-  if code < settle
-    let tuned_low[code] = frequency[64 + code]
-  else
-    let tuned_low[code] = frequency[32 + code]
-  end
-  let code = code + 1
-end
-
+let tuned_low = frequency[32,63]
 let f_max_ghz = vecmax(tuned_low) / 1e9
 let f_min_ghz = vecmin(tuned_high) / 1e9
 let step_max_pct = 0

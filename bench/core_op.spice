@@ -2,14 +2,26 @@
 .param pgs=1
 .param code=0
 .include spice/coil.spice
-.include tank_standin.spice
+.include spice/vco.spice
 
 vdd vdd 0 {vdd}
 xcore p m tail vbn ibn vdd 0 vco_core
 vtail tail tail_dac 0
 xdac tail_dac ibn iref_pin vbn en b0 b1 b2 b3 b4 vdd 0 tail_dac
 xcoil p m 0 coil
-xtank p m 0 tank_standin
+
+* the rest of the tank side at band code 31 and VTUNE 1.0 V, on a supply and reference of its own so
+* that supply_ua is the core and tail DAC alone
+xload p m vtune iref_load vref b31 b31 b31 b31 b31 clk above outp outm vdd_load 0 vco_load
+vdd_load vdd_load 0 {vdd}
+iref_load_source 0 iref_load 20u
+riref_load_source iref_load 0 1meg
+vvtune vtune 0 1.0
+vvref vref 0 0.8
+vband b31 0 {vdd}
+vclk clk 0 0
+xload_p outp 0 cap_cmim w=3.65u l=3.65u
+xload_m outm 0 cap_cmim w=3.65u l=3.65u
 
 * reference current with a real source impedance
 iref 0 iref 20u

@@ -37,6 +37,7 @@ itest m p dc 0 ac 1
 xcoil_ref tp tm 0 coil
 xload_ref tp tm vtune iref_ref vref b0 b1 b2 b3 b4 clk above_ref toutp toutm vdd 0 vco_load
 xdac_ref tail_ref ibn_ref iref_ref vbn_ref low_pin t0 t0 t0 t0 t0 vdd 0 tail_dac
+rvbn_ref vbn_ref 0 1g
 iref_ref_source 0 iref_ref 20u
 riref_ref_source iref_ref 0 1meg
 bcm cm 0 v = 0.5 * (v(p) + v(m))

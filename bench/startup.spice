@@ -45,21 +45,21 @@ xload_p outp 0 cap_cmim w=3.65u l=3.65u
 xload_m outm 0 cap_cmim w=3.65u l=3.65u
 
 * tank noise, the devices are silent in transient
-inoise p m dc 0 ac 1 trrandom(2 10p 0 {noise_sigma} 0)
+inoise p m dc 0 ac 1 trrandom(2 40p 0 {noise_sigma} 0)
 
 .control
 * equivalent noise current across the tank near the carrier, from the core's operating point
 noise v(p,m) inoise lin 21 2.2g 2.7g
 setplot noise1
 let density = mean(inoise_spectrum)
-let sigma = density / sqrt(2 * 10p)
+let sigma = density / sqrt(2 * 40p)
 alterparam noise_sigma = $&sigma
 reset
 
 save p m
-tran 10p 300n 0 10p
+tran 20p 250n 0 20p
 let diff = v(p) - v(m)
-meas tran final_peak max diff from=250n to=300n
+meas tran final_peak max diff from=210n to=250n
 let threshold = 0.9 * final_peak
 meas tran t90 when diff=$&threshold rise=1
 let t90_ns = (t90 - 10.1n) * 1e9

@@ -35,10 +35,10 @@ rband2 band2_drive band2 200
 rband3 band3_drive band3 200
 rband4 band4_drive band4 200
 
-* enable, reset release, search start at 250 ns, 40 MHz clock
+* enable, reset release, search start at 100 ns once the tank has started, 40 MHz clock
 ven en_drive 0 pwl(0 0 10n 0 {10n + edge} {vdd})
 vrst rst_drive 0 pwl(0 0 20n 0 {20n + edge} {vdd})
-vstart start_drive 0 pwl(0 0 250n 0 {250n + edge} {vdd})
+vstart start_drive 0 pwl(0 0 100n 0 {100n + edge} {vdd})
 vclk clk_drive 0 pulse(0 {vdd} 5n {edge} {edge} {12.5n - edge} 25n)
 vlow low_drive 0 0
 ren en_drive en 200
@@ -65,22 +65,22 @@ ikick p m pulse(0 20u 12n 100p 100p 1n 1)
 
 .control
 save p m tail0 tail1 tail2 tail3 tail4 done outp outm vdd vdd#branch
-tran 10p 1050n 0 10p
+tran 10p 925n 0 10p
 let diff = v(p) - v(m)
 let out = v(outp) - v(outm)
 let supply_volts = mean(v(vdd))
 let half = supply_volts / 2
 
 meas tran done_time when v(done)=$&half rise=1
-meas tran peak max diff from=960n to=1050n
-meas tran trough min diff from=960n to=1050n
-meas tran out_peak max out from=960n to=1050n
-meas tran supply avg vdd#branch from=960n to=1050n
-meas tran bit0 find v(tail0) at=1050n
-meas tran bit1 find v(tail1) at=1050n
-meas tran bit2 find v(tail2) at=1050n
-meas tran bit3 find v(tail3) at=1050n
-meas tran bit4 find v(tail4) at=1050n
+meas tran peak max diff from=835n to=925n
+meas tran trough min diff from=835n to=925n
+meas tran out_peak max out from=835n to=925n
+meas tran supply avg vdd#branch from=835n to=925n
+meas tran bit0 find v(tail0) at=925n
+meas tran bit1 find v(tail1) at=925n
+meas tran bit2 find v(tail2) at=925n
+meas tran bit3 find v(tail3) at=925n
+meas tran bit4 find v(tail4) at=925n
 
 let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half)
 let swing_mv = 1e3 * (peak - trough) / 2

@@ -12,15 +12,12 @@ N -520 -200 -150 -200 {}
 N -520 -120 -400 -120 {}
 N -520 160 -400 160 {}
 N -400 -120 -300 -120 {}
-N -400 -60 -400 160 {}
 N -400 160 -300 160 {}
 N -300 -60 -300 -40 {}
 N -300 -40 -300 -20 {}
 N -300 -20 -300 40 {}
 N -300 -20 -150 -20 {}
-N -300 40 -300 60 {}
 N -300 40 -200 40 {}
-N -300 120 -300 160 {}
 N -300 160 -140 160 {}
 N -160 10 -140 10 {}
 N -160 40 -140 40 {}
@@ -46,31 +43,19 @@ N 300 -40 300 -20 {}
 N 300 -20 150 -20 {}
 N 300 -20 300 40 {}
 N 300 40 200 40 {}
-N 300 40 300 60 {}
-N 300 120 300 160 {}
-N 300 160 400 160 {}
 N 400 -120 300 -120 {}
-N 400 -60 400 160 {}
 N 520 -120 400 -120 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -90 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_wire.sym} -300 -40 0 1 {name=l1 sig_type=std_logic lab=GP}
 C {sg13g2_pr/rppd.sym} -150 -120 2 1 {name=R1 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_rf_pmos.sym} -180 40 0 0 {name=M1[11:0] l=0.3u w=5u ng=1 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -400 -90 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -300 90 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 300 -90 0 0 {name=C2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_wire.sym} 300 -40 0 0 {name=l2 sig_type=std_logic lab=GM}
 C {sg13g2_pr/rppd.sym} 150 -120 2 0 {name=R2 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_rf_pmos.sym} 180 40 0 1 {name=M2[11:0] l=0.3u w=5u ng=1 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 400 -90 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 300 90 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
 T {series mim, about 4x the varactor} -290 -175 0 1 0.2 0.2 {}
 T {about 50k, q above 40 at 1 v} -140 -60 0 1 0.2 0.2 {}
 T {rf model, 12 single 5u fingers} -240 100 0 0 0.2 0.2 {}
-T {tank feed} -410 -60 0 1 0.2 0.2 {}
-T {gate strap} -290 100 0 1 0.2 0.2 {}
 T {series mim, about 4x the varactor} 290 -175 0 0 0.2 0.2 {}
 T {about 50k, q above 40 at 1 v} 140 -60 0 0 0.2 0.2 {}
 T {rf model, 12 single 5u fingers} 240 100 0 1 0.2 0.2 {}
-T {tank feed} 410 -60 0 0 0.2 0.2 {}
-T {gate strap} 290 100 0 0 0.2 0.2 {}

@@ -113,23 +113,11 @@ C {devices/lab_wire.sym} 260 -50 0 0 {name=l2 sig_type=std_logic lab=GM}
 C {sg13g2_pr/rppd.sym} 110 30 0 0 {name=R1 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 190 30 0 0 {name=R2 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} 150 90 0 0 {name=l3 sig_type=std_logic lab=VBN}
-C {sg13g2_pr/cap_cpara.sym} -200 -160 0 0 {name=C3 model=cparasitic C=6f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 500 -160 0 0 {name=C4 model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} -200 -130 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 500 -130 0 1 {name=l5 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 250 170 0 0 {name=C5 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 250 200 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 90 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 300 90 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 120 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 300 120 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -620 -300 0 1 {name=M5 w=10u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -480 -300 0 0 {name=M6 w=40u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -480 -100 0 0 {name=M7 w=60u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -460 -10 0 0 {name=R3 w=1u l=9.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} -460 -55 0 1 {name=l9 sig_type=std_logic lab=REP}
-C {sg13g2_pr/cap_cpara.sym} -600 -120 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} -600 -90 0 1 {name=l10 sig_type=std_logic lab=VSS}
 T {rf model, 5u fingers, 0.2 mA start} -130 -370 0 1 0.2 0.2 {}
 T {rf model, 5u fingers, 0.2 mA start} 430 -370 0 0 0.2 0.2 {}
 T {weak inversion, most of the fixed mim} -130 100 0 1 0.2 0.2 {}
@@ -137,11 +125,6 @@ T {weak inversion, most of the fixed mim} 430 100 0 0 0.2 0.2 {}
 T {1.4 pF, 8x the pair gate} -10 -125 0 1 0.2 0.2 {}
 T {1.4 pF, 8x the pair gate} 310 -125 0 0 0.2 0.2 {}
 T {42k, loads the tank by 1%} 150 100 0 0 0.15 0.15 {}
-T {tank wiring} -190 -150 0 0 0.15 0.15 {}
-T {tank wiring} 510 -150 0 0 0.15 0.15 {}
-T {tail strap} 260 180 0 0 0.15 0.15 {}
-T {gate wiring} 10 100 0 0 0.15 0.15 {}
-T {gate wiring} 310 100 0 0 0.15 0.15 {}
 T {takes the 20 uA} -670 -290 0 1 0.15 0.15 {}
 T {dac unit} -670 -275 0 1 0.15 0.15 {}
 T {x4 so vbn} -430 -290 0 0 0.15 0.15 {}
@@ -149,4 +132,3 @@ T {slews in ns} -430 -275 0 0 0.15 0.15 {}
 T {pair density at 80 uA} -430 -40 0 0 0.15 0.15 {}
 T {2.4k, tail} -560 0 0 1 0.15 0.15 {}
 T {near 180 mV} -560 15 0 1 0.15 0.15 {}
-T {bias line} -620 -110 0 1 0.15 0.15 {}

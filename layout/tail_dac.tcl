@@ -1,0 +1,422 @@
+# base source units, which must equal XM34's fingers over 4 in the schematic
+set base_units 10
+
+# unit device as finger width, length and fingers
+set unit {5 2 4}
+
+# metal3 tracks and metal4 trunks
+set track_gap 0.4
+set tail_gap 1.5
+set wide_nets {TAIL VSS VDD BUS}
+set ports {TAIL IBN IREF VBN EN B0 B1 B2 B3 B4 VDD VSS}
+
+# every array row gets this channel height, so that the rows keep one pitch
+set array_channel 11.5
+
+cellname rename (UNNAMED) tail_dac
+load tail_dac
+tech unlock *
+snap internal
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc cut {layer x y {w 0.2} {h 0.2}} {
+    rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+}
+
+proc pad {layer x y {w 0.3} {h 0.5}} {
+    cut $layer $x $y $w $h
+}
+
+proc net_width {net} {
+    return [expr {$net in $::wide_nets ? 0.6 : 0.3}]
+}
+
+# the source returns of a row of units are 1 um wide to keep their drop near 1 mV
+proc track_width {net} {
+    return [expr {$net eq "VSS" ? 1.0 : 0.3}]
+}
+
+# a pin is a metal3 landing at (x, y) that a metal4 stub joins to its track
+proc pin {net x y {landing 1}} {
+    global row_pins
+    if {$landing} {pad metal3 $x $y}
+    cut via3 $x $y
+    lappend row_pins [list $net $x $y]
+}
+
+# place a generated cell with its lower left corner at (x, y); returns its bounds
+proc place {name device x y params} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$device $name {*}$params
+    select cell $name
+    lassign [box values] left bottom right top
+    move e [um [expr {$x - $left}]]
+    move n [um [expr {$y - $bottom}]]
+    select cell $name
+    set bounds [box values]
+    select clear
+    return $bounds
+}
+
+# transistor with drain on odd strips, source on even ones and the gate taken out to the right.
+# The generator's metal2 gate bar sits 0.1 um from the strips' metal2 (M2.b), so the gate
+# is contacted in metal1 only and its via stack is placed beside the device.
+proc mos {name type size nets x y} {
+    lassign $size w l nf
+    lassign $nets drain gate source
+    set params [list w $w l $l nf $nf guard 0 viagate 0]
+    if {$nf > 1} {lappend params conn_gates 1}
+    lassign [place $name sg13_lv_$type $x $y $params] left bottom right top
+    set xc [expr {($left + $right) / 2.0}]
+    set yc [expr {($bottom + $top) / 2.0}]
+    set pitch [expr {$l + 0.38}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$xc + ($k - $nf / 2.0) * $pitch}]
+    }
+
+    if {$nf == 1} {
+        foreach net [list $source $drain] sx $strips {
+            pad metal2 $sx $yc 0.3 0.6
+            cut via2 $sx $yc
+            pad metal3 $sx $yc 0.3 0.6
+            pin $net $sx $yc
+        }
+    } else {
+        set offset [expr {$w >= 2 ? $w / 4.0 : 0.21}]
+        set height [expr {$w >= 2 ? 0.3 : 0.2}]
+        foreach net [list $source $drain] first {0 1} sign {-1 1} {
+            set sy [expr {$yc + $sign * $offset}]
+            set xs {}
+            for {set k $first} {$k <= $nf} {incr k 2} {
+                cut via2 [lindex $strips $k] $sy
+                lappend xs [lindex $strips $k]
+            }
+            set x1 [expr {min([lindex $xs 0] - 0.15, ([lindex $xs 0] + [lindex $xs end]) / 2.0 - 0.4)}]
+            set x2 [expr {max([lindex $xs end] + 0.15, ([lindex $xs 0] + [lindex $xs end]) / 2.0 + 0.4)}]
+            rect metal3 $x1 [expr {$sy - $height / 2}] $x2 [expr {$sy + $height / 2}]
+            pin $net [lindex $xs 0] $sy 0
+        }
+    }
+
+    # the lower gate contact of a single finger is below the minimum metal1 area
+    if {$nf == 1} {pad metal1 $xc [expr {$yc - $w / 2.0 - 0.22}] 0.5 0.2}
+
+    # gate
+    set gy [expr {$yc + $w / 2.0 + 0.22}]
+    set gx [expr {[lindex $strips end] + 0.65}]
+    rect metal1 $xc [expr {$gy - 0.105}] $gx [expr {$gy + 0.105}]
+    pad metal1 $gx $gy 0.3 0.3
+    cut via1 $gx $gy
+    pad metal2 $gx $gy
+    cut via2 $gx $gy
+    pin $gate $gx $gy
+    return [list [expr {max($right, $gx + 0.3)}] $top]
+}
+
+# poly resistor with its own tie ring; the lower head is carried right to its stub
+proc resistor {name type size nets x y} {
+    lassign $size w l
+    lassign $nets upper lower
+    lassign [place $name $type $x $y [list w $w l $l bar 0]] left bottom right top
+    set xc [expr {($left + $right) / 2.0}]
+    set yc [expr {($bottom + $top) / 2.0}]
+    set head [expr {$l / 2.0 + 0.24}]
+    pad metal2 $xc [expr {$yc + $head}] 0.4 0.4
+    pad metal2 $xc [expr {$yc - $head}] 0.4 0.4
+    cut via2 $xc [expr {$yc + $head}]
+    pin $upper $xc [expr {$yc + $head}]
+    set jog [expr {$right + 0.4}]
+    cut via2 $xc [expr {$yc - $head}]
+    rect metal3 [expr {$xc - 0.15}] [expr {$yc - $head - 0.15}] $jog [expr {$yc - $head + 0.15}]
+    pin $lower $jog [expr {$yc - $head}]
+
+    # ring to the row tie below
+    set ring [expr {$yc - $l / 2.0 - 0.99}]
+    rect metal1 [expr {$xc - 0.3}] [expr {$::tie_top - 0.5}] [expr {$xc + 0.3}] $ring
+    return [list [expr {$jog + 0.3}] $top]
+}
+
+# MIM with its top plate brought out on TopMetal1 to a metal5 island
+proc mim {name size nets x y} {
+    lassign $size w l
+    lassign $nets plate_top plate_bottom
+    set tab_x [expr {$x + 0.6}]
+    lassign [place $name cap_cmim [expr {$x + 1.6}] $y [list w $w l $l]] left bottom right top
+    set xc [expr {($left + $right) / 2.0}]
+    set yc [expr {($bottom + $top) / 2.0}]
+    set half [expr {$w / 2.0 + 0.6}]
+
+    rect metal5 [expr {$tab_x - 0.6}] [expr {$yc - $half}] [expr {$xc - $half + 0.1}] [expr {$yc - $half + 1.2}]
+    cut via4 $tab_x [expr {$yc - $half + 0.6}]
+    pin $plate_bottom $tab_x [expr {$yc - $half + 0.6}]
+
+    set island [expr {$xc + $half + 1.7}]
+    rect metal6 [expr {$xc + $half - 2.0}] [expr {$yc - 1.0}] [expr {$island + 0.9}] [expr {$yc + 1.0}]
+    rect metal5 [expr {$island - 0.8}] [expr {$yc - 1.3}] [expr {$island + 0.8}] [expr {$yc + 0.8}]
+    cut via5 $island $yc 0.62 0.62
+    cut via4 $island [expr {$yc - 0.95}]
+    pin $plate_top $island [expr {$yc - 0.95}]
+    return [list [expr {$island + 0.9}] $top]
+}
+
+# common-centroid unit array, as groups with drain, gate and unit count
+set groups [list \
+    [list base TAIL GB $base_units] \
+    {bit4 TAIL G4 16} {bit3 TAIL G3 8} {bit2 TAIL G2 4} {bit1 TAIL G1 2} {bit0 TAIL G0 1} \
+    {replica BUS IREF 4} {copy D1 IREF 1} {sense DB BUS 1} {reference IREF IREF 1}]
+set side 7
+set middle [expr {($side - 1) / 2}]
+set dummy {VSS VSS VSS}
+
+# slot pairs mirrored through the centre, nearest first
+set pairs {}
+for {set i 0} {$i < $side} {incr i} {
+    for {set j 0} {$j < $side} {incr j} {
+        set mi [expr {$side - 1 - $i}]
+        set mj [expr {$side - 1 - $j}]
+        if {$i * $side + $j >= $mi * $side + $mj} continue
+        lappend pairs [list [expr {($i - $middle) ** 2 + ($j - $middle) ** 2}] $i $j $mi $mj]
+    }
+}
+set pairs [lsort -integer -index 0 $pairs]
+for {set i 0} {$i < $side} {incr i} {
+    for {set j 0} {$j < $side} {incr j} {set slot($i,$j) $dummy}
+}
+
+# odd units: the reference takes the centre and the others the nearest slots
+set order {}
+set singles {}
+foreach group $groups {
+    lassign $group name drain gate count
+    set nets [list $drain $gate VSS]
+    if {$count % 2} {lappend singles $nets}
+    set half [expr {$count / 2}]
+    for {set k 0} {$k < $half} {incr k} {
+        lappend order [list [expr {($k + 0.5) / $half}] $nets]
+    }
+}
+set slot($middle,$middle) [lindex $singles end]
+set next 0
+set side_used 0
+foreach nets [lrange $singles 0 end-1] {
+    lassign [lindex $pairs $next] distance i j mi mj
+    if {$side_used} {
+        set slot($mi,$mj) $nets
+        incr next
+    } else {
+        set slot($i,$j) $nets
+    }
+    set side_used [expr {!$side_used}]
+}
+if {$side_used} {incr next}
+foreach entry [lsort -real -index 0 $order] {
+    lassign [lindex $pairs $next] distance i j mi mj
+    set slot($i,$j) [lindex $entry 1]
+    set slot($mi,$mj) [lindex $entry 1]
+    incr next
+}
+
+# rows, bottom up: row kind (n, p, u for the unit array, rc), then each device's
+# name, kind, size and nets (drain, gate and source, or the two ends)
+set rows {}
+set row {}
+for {set bit 0} {$bit < 5} {incr bit} {
+    set fingers [expr {2 ** ($bit + 1)}]
+    set first [expr {35 + 5 * $bit}]
+    lappend row [list M$first nmos [list 1 0.13 $fingers] [list BUS B$bit H$bit]]
+    lappend row [list M[expr {$first + 1}] nmos [list 1 0.13 $fingers] [list H$bit EN G$bit]]
+    lappend row [list M[expr {$first + 2}] nmos {1 0.13 1} [list G$bit B${bit}B VSS]]
+    lappend row [list M[expr {$first + 3}] nmos {1 0.13 1} [list G$bit ENB VSS]]
+}
+lappend rows [list n $row]
+
+set row {
+    {M7 nmos {5 4 8} {NC NC R2}}
+    {M10 nmos {5 4 8} {N1 NC D1}}
+    {M32 nmos {1 0.13 13} {BUS EN GB}}
+    {M33 nmos {1 0.13 1} {GB ENB VSS}}
+}
+foreach input {EN B0 B1 B2 B3 B4} index {2 4 6 8 10 12} {
+    lappend row [list MI$index nmos {0.5 0.13 1} [list ${input}B $input VSS]]
+}
+lappend rows [list n $row]
+
+set row {}
+foreach {name nets} {M2 {VBP IREF VSS} M8 {R2 R2 VSS} M24 {OT IREF VSS} M60 {IBN IREF VSS}} {
+    lappend row [list $name nmos $unit $nets]
+}
+lappend row {M22 nmos {4 8 1} {XA SB OT}}
+lappend row {M23 nmos {4 8 1} {VC SA OT}}
+lappend row {M27 nmos {10 0.13 16} {VDD VC BUS}}
+lappend rows [list n $row]
+
+set row {}
+foreach input {EN B0 B1 B2 B3 B4} index {1 3 5 7 9 11} {
+    lappend row [list MI$index pmos {1 0.13 1} [list ${input}B $input VDD]]
+}
+lappend row {M3 pmos {4 2 1} {VBP VBP VDD}}
+lappend row {M6 pmos {0.5 8 1} {NC VBP VDD}}
+lappend row {M16 pmos {5 0.13 4} {VSS TAILF SA}}
+lappend row {M19 pmos {5 0.13 4} {VSS DB SB}}
+foreach {name nets} {M5 {NC VBP XS} M12 {N1 VBP X1} M14 {DB VBP X2} M18 {SA VBP XA1} M21 {SB VBP XB1}} {
+    lappend row [list $name pmos {5 0.5 4} $nets]
+}
+lappend row [list M4 pmos $unit {XS N1 VDD}]
+lappend row [list M11 pmos $unit {X1 N1 VDD}]
+lappend rows [list p $row]
+
+# the loads are drawn as two halves of 8 fingers, which LVS merges
+set row [list [list M13 pmos $unit {X2 N1 VDD}] [list M17 pmos $unit {XA1 N1 VDD}] [list M20 pmos $unit {XB1 N1 VDD}]]
+lappend row {M25a pmos {5 4 8} {XA XA VDD}}
+lappend row {M25b pmos {5 4 8} {XA XA VDD}}
+lappend rows [list p $row]
+lappend rows {p {{M26a pmos {5 4 8} {VC XA VDD}} {M26b pmos {5 4 8} {VC XA VDD}}}}
+
+for {set j -1} {$j <= $side} {incr j} {
+    set row {}
+    for {set i -1} {$i <= $side} {incr i} {
+        set nets $dummy
+        if {$i >= 0 && $i < $side && $j >= 0 && $j < $side} {set nets $slot($i,$j)}
+        lappend row [list unit_[expr {$j + 1}]_[expr {$i + 1}] nmos $unit $nets]
+    }
+    lappend rows [list u $row]
+}
+
+lappend rows {rc {
+    {R1 rhigh {0.5 36} {TAIL TAILF}}
+    {R2 rppd {1 9} {CZ VSS}}
+    {C1 mim {20 20} {TAILF VSS}}
+    {C2 mim {70 70} {VC CZ}}
+}}
+
+# rows with a tie strip below and a channel of tracks above
+set y 0.0
+set right_edge 0.0
+set rails {}
+foreach entry $rows {
+    lassign $entry kind devices
+    set row_pins {}
+    set tie_top [expr {$y + 1.0}]
+    set x 0.0
+    set row_top $y
+    foreach device $devices {
+        lassign $device name type size nets
+        set base [expr {$tie_top + 0.8}]
+        switch $type {
+            nmos - pmos {lassign [mos $name $type $size $nets $x $base] right top}
+            rhigh - rppd {lassign [resistor $name $type $size $nets $x $base] right top}
+            mim {lassign [mim $name $size $nets $x $base] right top}
+        }
+        set x [expr {$right + 0.8}]
+        set row_top [expr {max($row_top, $top)}]
+    }
+    set right_edge [expr {max($right_edge, $x)}]
+
+    # tie strip: n-well tap under pmos, substrate tie under the rest
+    if {$kind eq "p"} {
+        rect nwell -0.5 [expr {$y - 0.3}] [expr {$x + 0.5}] [expr {$row_top + 0.3}]
+        rect nsd 0 $y $x $tie_top
+        rect nsc 0.2 [expr {$y + 0.42}] [expr {$x - 0.2}] [expr {$y + 0.58}]
+        lappend rails [list VDD [expr {$y + 0.5}]]
+    } else {
+        rect psd 0 [expr {$y + 0.25}] $x [expr {$tie_top - 0.25}]
+        rect psc 0.2 [expr {$y + 0.42}] [expr {$x - 0.2}] [expr {$y + 0.58}]
+        lappend rails [list VSS [expr {$y + 0.5}]]
+    }
+    rect metal1 0 [expr {$y + 0.35}] $x [expr {$y + 0.65}]
+
+    # one track per net of the row, in order of first use. TAIL goes first and
+    # gets a wider gap, because its wiring capacitance loads the core's tail node.
+    set y [expr {$row_top + 1.0}]
+    set row_pins [concat [lsearch -all -inline -index 0 $row_pins TAIL] \
+        [lsearch -all -inline -not -index 0 $row_pins TAIL]]
+    foreach pin $row_pins {
+        lassign $pin net px py
+        if {![info exists track_y($net,[llength $rails])]} {
+            set half [expr {[track_width $net] / 2.0}]
+            set track_y($net,[llength $rails]) [expr {$y + $half}]
+            lappend tracks($net) [list [expr {$y + $half}] $px $px]
+            set y [expr {$y + 2 * $half + ($net eq "TAIL" ? $tail_gap : $track_gap)}]
+        }
+        set ty $track_y($net,[llength $rails])
+        rect metal4 [expr {$px - 0.15}] [expr {$py - 0.25}] [expr {$px + 0.15}] [expr {$ty + 0.15}]
+        cut via3 $px $ty
+        lassign [lindex $tracks($net) end] ty x1 x2
+        lset tracks($net) end [list $ty [expr {min($x1, $px)}] [expr {max($x2, $px)}]]
+    }
+    if {$kind eq "u"} {
+        if {$y > $row_top + $array_channel} {error "array channel over $array_channel um"}
+        set y [expr {$row_top + $array_channel}]
+    }
+    set y [expr {$y + 0.6}]
+}
+set block_top $y
+
+# trunks on metal4 at the right for ports and nets in more than one channel
+set trunk_x [expr {$right_edge + 1.0}]
+foreach entry $rails {
+    lassign $entry net ry
+    lappend tracks($net) [list $ry 0 0 rail]
+}
+foreach net [lsort [array names tracks]] {
+    set width [net_width $net]
+    set trunk [expr {[llength $tracks($net)] > 1 || $net in $ports}]
+    if {$trunk} {
+        set tx [expr {$trunk_x + $width / 2.0}]
+        set trunk_x [expr {$trunk_x + $width + 0.6}]
+    }
+    set ys {}
+    foreach track $tracks($net) {
+        lassign $track ty x1 x2 rail
+        if {$rail eq "rail"} {
+            rect metal1 0 [expr {$ty - 0.15}] [expr {$tx + 0.2}] [expr {$ty + 0.15}]
+            pad metal1 $tx $ty 0.4 0.4
+            cut via1 $tx $ty
+            pad metal2 $tx $ty 0.4 0.4
+            cut via2 $tx $ty
+            pad metal3 $tx $ty 0.4 0.4
+            cut via3 $tx $ty
+        } elseif {$trunk} {
+            set half [expr {[track_width $net] / 2.0}]
+            rect metal3 [expr {$x1 - 0.15}] [expr {$ty - $half}] [expr {$tx + $width / 2.0}] [expr {$ty + $half}]
+            cut via3 $tx $ty [expr {$width - 0.1}] [expr {2 * $half - 0.1}]
+        } else {
+            set half [expr {[track_width $net] / 2.0}]
+            rect metal3 [expr {$x1 - 0.15}] [expr {$ty - $half}] [expr {$x2 + 0.15}] [expr {$ty + $half}]
+        }
+        lappend ys $ty
+    }
+    if {$trunk} {
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        if {$net in $ports} {set high $block_top}
+        rect metal4 [expr {$tx - $width / 2.0}] $low [expr {$tx + $width / 2.0}] $high
+        set trunk_at($net) $tx
+    }
+}
+
+# VBN has no device in the schematic, so its port is a metal4 stub of its own
+set trunk_at(VBN) [expr {$trunk_x + 0.15}]
+rect metal4 $trunk_x [expr {$block_top - 2.0}] [expr {$trunk_x + 0.3}] $block_top
+
+# port labels on the trunk tops
+foreach net $ports {
+    set tx $trunk_at($net)
+    box [um [expr {$tx - 0.1}]] [um [expr {$block_top - 0.5}]] [um [expr {$tx + 0.1}]] [um [expr {$block_top - 0.3}]]
+    label $net c metal4
+    port make
+}
+
+select top cell
+gds write tail_dac
+quit -noprompt

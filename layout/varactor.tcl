@@ -1,0 +1,146 @@
+# device sizes as in the schematic
+set varactor    {w 5 l 0.3 nf 1}
+set count       12
+set coupling    {w 26 l 26}
+set tune_res    {w 0.5 l 20 nx 5}
+
+cellname rename (UNNAMED) varactor
+load varactor
+tech unlock *
+snap internal
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc cut {layer x y {size 0.2}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc label_at {text layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $text c $layer
+    port make
+}
+
+proc size {params key} {
+    return [dict get $params $key]
+}
+
+# place a kit device centred at (x, y)
+proc place {name device x y params} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$device $name {*}$params
+    select cell $name
+    set bounds [box values]
+    set dx [expr {$x - ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]
+    set dy [expr {$y - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]
+    if {$dx > 0} {move e [um $dx]} elseif {$dx < 0} {move w [um [expr {-$dx}]]}
+    if {$dy > 0} {move n [um $dy]} elseif {$dy < 0} {move s [um [expr {-$dy}]]}
+    select clear
+}
+
+# each gate sits in its own n-well tap ring; neighbouring rings share a side
+set pitch 1.7
+set ring_y 3.09
+set half_w [expr {[size $varactor w] / 2.0}]
+set gate_y [expr {$half_w + 0.25}]
+set array_x 14.0
+set array_half [expr {($count - 1) * $pitch / 2.0}]
+set ring_edge [expr {$array_half + $pitch / 2.0}]
+
+set cap_half [expr {[size $coupling w] / 2.0 + 0.6}]
+set cap_y [expr {$ring_y + 0.46 + 1.0 + $cap_half}]
+
+set seg_l [size $tune_res l]
+set segments [size $tune_res nx]
+set head [expr {$seg_l / 2.0 + 0.28}]
+set seg_step [expr {[size $tune_res w] + 0.48}]
+set res_half [expr {0.99 + ($segments - 1) * $seg_step / 2.0}]
+set res_x [expr {$array_x + $cap_half + 1.0 + $res_half}]
+set tune_y [expr {-$head - 2.5}]
+
+foreach side {-1 1} tag {P M} {
+    set center [expr {$side * $array_x}]
+
+    # gates
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$center + ($i - ($count - 1) / 2.0) * $pitch}]
+        place var$tag$i sg13_lv_pmos $x 0 [list w [size $varactor w] l [size $varactor l] nf 1 guard 1]
+        foreach sign {1 -1} {
+            rect metal2 [expr {$x - 0.2}] [expr {$sign * ($half_w + 0.075)}] [expr {$x + 0.2}] [expr {$sign * ($half_w + 0.5)}]
+            cut via2 $x [expr {$sign * $gate_y}]
+        }
+    }
+
+    # source, drain and well joined at mid height
+    rect metal2 [expr {$center - $ring_edge - 0.3}] -0.2 [expr {$center + $ring_edge + 0.3}] 0.2
+    for {set i 0} {$i <= $count} {incr i} {
+        set x [expr {$center + ($i - $count / 2.0) * $pitch}]
+        rect metal1 [expr {$x - 0.15}] -0.25 [expr {$x + 0.15}] 0.25
+        cut via1 $x 0
+    }
+
+    # gate rails above and below, joined outside the rings
+    set outer [expr {$center + $side * ($ring_edge + 0.8)}]
+    foreach sign {1 -1} {
+        rect metal3 [expr {$center - $side * ($array_half + 0.3)}] [expr {$sign * $gate_y - 0.2}] $outer [expr {$sign * $gate_y + 0.2}]
+    }
+    rect metal3 [expr {$outer - 0.2}] [expr {-$gate_y - 0.2}] [expr {$outer + 0.2}] [expr {$gate_y + 0.2}]
+
+    # coupling capacitor above, its bottom plate on the gate rail
+    place c$tag cap_cmim $center $cap_y [list w [size $coupling w] l [size $coupling l]]
+    for {set i 0} {$i < $count} {incr i 2} {
+        set x [expr {$center + ($i - ($count - 1) / 2.0) * $pitch + $pitch / 2.0}]
+        cut via3 $x $gate_y
+        rect metal4 [expr {$x - 0.2}] [expr {$gate_y - 0.2}] [expr {$x + 0.2}] [expr {$cap_y - $cap_half + 1.0}]
+        cut via4 $x [expr {$cap_y - $cap_half + 0.7}]
+    }
+
+    # tuning resistor: 100 um of rppd as five 20 um segments in series, gate end at the top inner head
+    set rx [expr {$side * $res_x}]
+    place r$tag rppd $rx 0 [list w [size $tune_res w] l $seg_l nx $segments bar 0]
+    set inner [expr {$rx - $side * ($segments - 1) * $seg_step / 2.0}]
+    set far [expr {$rx + $side * ($segments - 1) * $seg_step / 2.0}]
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set x1 [expr {$inner + $side * $k * $seg_step}]
+        set x2 [expr {$x1 + $side * $seg_step}]
+        if {$k % 2 == 0} {set y [expr {-$head}]} else {set y $head}
+        rect metal2 [expr {min($x1, $x2) - 0.18}] [expr {$y - 0.185}] [expr {max($x1, $x2) + 0.18}] [expr {$y + 0.185}]
+    }
+    rect metal2 [expr {$inner - 0.2}] [expr {$head - 0.25}] [expr {$inner + 0.2}] [expr {$head + 0.25}]
+    cut via2 $inner $head
+    rect metal3 [expr {$inner - 0.2}] [expr {$gate_y - 0.2}] [expr {$inner + 0.2}] [expr {$head + 0.2}]
+    rect metal3 $outer [expr {$gate_y - 0.2}] $inner [expr {$gate_y + 0.2}]
+
+    rect metal2 [expr {$far - 0.2}] [expr {-$head - 0.25}] [expr {$far + 0.2}] [expr {-$head + 0.25}]
+    cut via2 $far [expr {-$head}]
+    rect metal3 [expr {$far - 0.2}] [expr {$tune_y - 0.2}] [expr {$far + 0.2}] [expr {-$head + 0.2}]
+
+    # resistor guard ring to the tap rings
+    rect metal1 [expr {$center + $side * $ring_edge}] [expr {-$ring_y - 0.15}] [expr {$rx - $side * ($res_half - 0.26)}] [expr {-$ring_y + 0.15}]
+}
+
+# tuning line and the ground bridge between the halves
+rect metal3 [expr {-$res_x - 2.2}] [expr {$tune_y - 0.3}] [expr {$res_x + 2.2}] [expr {$tune_y + 0.3}]
+rect metal1 [expr {-$array_x + $ring_edge - 0.1}] [expr {-$ring_y - 0.15}] [expr {$array_x - $ring_edge + 0.1}] [expr {-$ring_y + 0.15}]
+
+# ports, the tank ones on a top plate patch
+foreach x [list [expr {-$array_x}] $array_x] {
+    rect metal6 [expr {$x - 1.0}] [expr {$cap_y - 1.0}] [expr {$x + 1.0}] [expr {$cap_y + 1.0}]
+}
+label_at P metal6 [expr {-$array_x}] $cap_y
+label_at M metal6 $array_x $cap_y
+label_at VTUNE metal3 0 $tune_y
+label_at VSS metal1 0 [expr {-$ring_y}]
+
+select top cell
+gds write varactor
+quit -noprompt

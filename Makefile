@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/rictanktrim.toml
 RUN_MINUTES := 14
 
-.PHONY: all netlists layout rules cosim run test signoff clean
+.PHONY: all netlists layout rules cosim run test signoff crossings clean
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -60,6 +60,11 @@ $(VENV)/.done:
 signoff: all
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; exit $$status
+
+# block benches at the crossings of the supply and temperature ranges, run by hand and not in CI
+# JOBS=2 limits the simulations that signoff runs at once
+crossings: all
+	signoff run $(if $(JOBS),-j $(JOBS)) crossings/crossings.toml --out build/signoff/crossings
 
 clean:
 	rm -rf build

@@ -1,11 +1,11 @@
-vco_core differential conductance at 2.45 GHz and the code-0 tail current
+vco_core differential conductance at the start-up frequency and the code-0 tail current
 
-.param itail=260u ibias=20u
+.param itail=200u ibias=20u
 
 vsupply vdd 0 dc {vdd}
 xcore p m tail vbn ibn vdd 0 vco_core
 
-* bias as the tail DAC gives it at code 0: 13 units into TAIL, one unit into the replica
+* bias as the tail DAC gives it at code 0: 10 units into TAIL, one unit into the replica
 itail tail 0 dc {itail}
 ibias ibn 0 dc {ibias}
 
@@ -22,10 +22,10 @@ let vbn_mv = v(vbn) * 1000
 echo tail_mv = $&tail_mv
 echo cm_mv = $&cm_mv
 echo vbn_mv = $&vbn_mv
-ac lin 1 2.45g 2.45g
+ac lin 1 2.25g 2.25g
 let y = 1 / (v(p) - v(m))
 let g_ms = -real(y) * 1e3
-let c_ff = imag(y) / (2 * pi * 2.45e9) * 1e15
+let c_ff = imag(y) / (2 * pi * 2.25e9) * 1e15
 echo neg_g_ms = $&g_ms
 echo c_diff_ff = $&c_ff
 .endc

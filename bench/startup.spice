@@ -57,9 +57,9 @@ alterparam noise_sigma = $&sigma
 reset
 
 save p m
-tran 20p 250n 0 20p
+tran 20p 300n 0 20p
 let diff = v(p) - v(m)
-meas tran final_peak max diff from=210n to=250n
+meas tran final_peak max diff from=250n to=300n
 let threshold = 0.9 * final_peak
 meas tran t90 when diff=$&threshold rise=1
 let t90_ns = (t90 - 10.1n) * 1e9

@@ -151,7 +151,9 @@ proc mim {name size nets x y} {
     lassign $size w l
     lassign $nets plate_top plate_bottom
     set tab_x [expr {$x + 0.6}]
-    lassign [place $name cap_cmim [expr {$x + 1.6}] $y [list w $w l $l]] left bottom right top
+
+    # the generator clips a side to 30 um unless told otherwise, and MIM.g allows 75 um
+    lassign [place $name cap_cmim [expr {$x + 1.6}] $y [list w $w l $l wmax 75 lmax 75]] left bottom right top
     set xc [expr {($left + $right) / 2.0}]
     set yc [expr {($bottom + $top) / 2.0}]
     set half [expr {$w / 2.0 + 0.6}]

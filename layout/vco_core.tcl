@@ -1,5 +1,5 @@
 # device sizes as in the schematic, with w per finger
-set pair        {w 5 l 0.13 nf 12}
+set pair        {w 5 l 0.13 nf 10}
 set mirror_in   {w 5 l 1 nf 2}
 set mirror_out  {w 5 l 1 nf 8}
 set replica     {w 2.5 l 0.13 nf 24}

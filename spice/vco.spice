@@ -14,8 +14,8 @@ xvaractor P M VTUNE VSS varactor
 xbank P M B0 B1 B2 B3 B4 VDD VSS band_bank
 
 * estimated tank wiring, 30 fF differential
-xwire_p P VSS cparasitic c=60f
-xwire_m M VSS cparasitic c=60f
+xwire_p P VSS cparasitic c=30f
+xwire_m M VSS cparasitic c=30f
 
 * amplitude sensing
 xdetector P M VREF IREF DET REP VDD VSS amp_detector

@@ -102,10 +102,10 @@ N 400 140 400 90 {}
 N 420 -300 420 -400 {}
 N 420 60 420 280 {}
 N 500 -190 700 -190 {}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} -80 -300 0 1 {name=M1 w=60u l=0.13u ng=12 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 380 -300 0 0 {name=M2 w=60u l=0.13u ng=12 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} -80 60 0 1 {name=M3 w=60u l=0.13u ng=12 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 380 60 0 0 {name=M4 w=60u l=0.13u ng=12 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} -80 -300 0 1 {name=M1 w=50u l=0.13u ng=10 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 380 -300 0 0 {name=M2 w=50u l=0.13u ng=10 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -80 60 0 1 {name=M3 w=50u l=0.13u ng=10 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 380 60 0 0 {name=M4 w=50u l=0.13u ng=10 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 40 -110 2 0 {name=C1 w=31u l=31u m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 260 -110 2 0 {name=C2 w=31u l=31u m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_wire.sym} 40 -50 0 1 {name=l1 sig_type=std_logic lab=GP}

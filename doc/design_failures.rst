@@ -145,3 +145,79 @@ Trip drifting with temperature
 ------------------------------
 With the replica at 3.5 times the detector's per-device current the trip fell by about 1% from -20 to 85 C.
 A ratio of 3.0 holds it to 0.12 to 0.18% (detector_trip).
+
+Varactor without its well loss
+------------------------------
+The first varactor (one sg13_lv_pmos a side, w=14u l=1u ng=7) showed a Q above 10,000 with the kit's default
+model, which has no well resistance. Under the RF model (rfmode 1) its Q at 2.45 GHz was 1.1 and the bottom
+code no longer tuned (-0.4% from 0.2 to 1.0 V), with the band bottom at fast_hot rising to 2.31 GHz. The RF
+model charges the well resistance per finger and per width, so the varactor is now twelve single 5 um fingers
+of 0.3 um a side, each in its own n-well tap ring. The extraction gives Q of 32 and 13 at 0.2 and 1.0 V
+(varactor_tune, signoff/varactor.toml, typ).
+
+Core pairs under the RF model
+-----------------------------
+With rfmode 1 on the core pairs the code-0 loop gain at the start-up point fell by about 5% (1.108 to 1.055
+at fast_hot with the unshielded coil, loopgain on the schematic), more than the 2% that would let the default
+model stand, so the pairs keep the RF model. Finger counts of 6, 12, 24 and 30 and pair widths of 50 to 75 um
+moved it by no more than 2%. The bank switches moved a band edge by 0.6% under the RF model and keep the
+default one.
+
+Extraction pulling the band down
+--------------------------------
+With the four blocks extracted the band top at slow_cold fell from 2.634 to 2.548 GHz (small-signal sweep of
+the tank side). Most of it is the core's own wiring, 67 fF on each of P and M against an estimate of 6 fF,
+mainly sidewall capacitance between the source and drain strips of the fingered pairs, and the bank's
+all-off capacitance, 76 fF against 50 fF. The pairs went from 60 to 50 um and the estimated wiring between the
+blocks from 60 to 30 fF a side, since each drawn block now brings its own. The top at slow_cold is back at
+2.661 GHz and the bottom at fast_hot at 2.250 GHz (small-signal, extracted).
+
+Bus loop with its Miller capacitor across the break
+---------------------------------------------------
+The bus amplifier's 0.6 pF Miller capacitor ran from VC to the replica drain, so it closed a second, positive
+loop round the amplifier once the follower's gate was broken for the loop-gain run. The return ratio then had a
+right-half-plane pole, its phase rose to 210 degrees at unity gain, and the margin read from it was about 25
+degrees. The compensation is now 7 pF (a 70 um MIM) from VC to VSS with 2.4 kohm in series, which gives 53 to
+73 degrees over codes 0 and 31 at every corner (dac_loop on the schematic). Magic's MIM generator clips each
+side to 30 um unless its wmax and lmax are raised, which first left VC unconnected in the layout.
+
+Simulation time under the RF model
+----------------------------------
+With the RF model on 28 devices of the tank the band run took 45 to 48 min of CPU (was 16 to 22), because the
+non-quasi-static model takes four to five times as many time points at full swing. With reltol 1e-3 it took
+16 min. The band figures moved by at most a sixth of their margins, the band step by more than a tenth, so the
+band bench keeps reltol 1e-4 and the others use 1e-3.
+
+Band frequency against the time step
+------------------------------------
+A 40 ns start of the tank side gave 2.3059, 2.3100 and 2.3161 GHz at maximum steps of 5, 10 and 20 ps. The
+band bench keeps 10 ps, which reads about 0.2% high against 5 ps.
+
+Floating bias pin in the extraction
+-----------------------------------
+The tail DAC's VBN port connects to nothing inside the block. On the schematic ngspice accepted it, but the
+extracted netlist left the loop-gain bench's reference copy with a floating node and no operating point. The
+bench now ties that pin to ground through 1 Gohm.
+
+Start-up near a loop gain of one
+--------------------------------
+At fast_hot with the unshielded coil the code-0 loop gain is about 1.08 and the swing settles near 75 mV, so
+the first crossing of 90% of the final swing depends on where the final window sits (108 ns with a window at
+250 to 300 ns, 190 ns with one at 210 to 250 ns). The start-up bench keeps the late window.
+
+Code-0 loop gain short of 1.1 at fast_hot
+-----------------------------------------
+The code-0 loop gain at the start-up point (band code 31, VTUNE 1.0 V, unshielded coil) stays under 1.1 at
+fast_hot. The base current cannot rise, because code 0 with the shielded coil at 2.60 GHz already gives
+close to 420 mV. Three attempts were run on the small-signal sweep of the tank side, each against the band
+edges and the bottom code's tuning:
+
+#. Varactor geometry: single fingers of 0.2 um (16 a side) raised the loop gain from 1.10 to 1.15 with the
+   default core model, but the bottom code tuned by 2.3% small-signal at slow_cold, about 1.8% in
+   oscillation. Twelve fingers of 0.3 um a side were kept.
+#. Pair width and fingers under the RF model: 50, 60 and 75 um, 6 to 30 fingers, gave 1.013 to 1.057 at
+   fast_hot on the schematic. Wider PMOS alone (80 um) gave 1% more but put the band top under 2.60 GHz.
+#. Gate bias resistors of the NMOS pair from 40 to 80 um of rppd gave 0.5% more.
+
+With the extraction the figure is 1.076, and the start-up row (at most 200 ns) is still met. The row stands
+as unmet in the pending list with that figure.

@@ -32,11 +32,11 @@ layout: $(LAYOUTS)
 
 # one Magic script a drawn cell, run in the output folder; it writes CELL.gds there
 # Magic leaves the resistor marker layers out, so they are added afterwards
-build/gds/%.gds: layout/%.tcl layout/procs/drawing.tcl layout/resistor_layers.py
+build/gds/%.gds: layout/%.tcl layout/procs/drawing.tcl layout/resistor_layers.py $(VENV)/.done
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "no $@ written"; tail -20 $(@D)/$*.log; exit 1; }
-	"$${PYTHON_EXE:?PYTHON_EXE must name the Python with the klayout module}" layout/resistor_layers.py $@
+	$(PYTHON) layout/resistor_layers.py $@
 
 # latch-up tie distance and wide-line space, measured by the project's own script
 rules: $(LAYOUTS) $(VENV)/.done

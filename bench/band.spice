@@ -4,9 +4,6 @@ rictanktrim band coverage on the tank side, band code stepped at VTUNE 1.0 V and
 .param first=60n
 .param edge=200p
 .param vt=1.0
-
-* the band step moved by 0.03% (a sixth of its margin) with reltol 1e-3, so this bench keeps 1e-4
-.options reltol=1e-4
 .include ../spice/coil.spice
 .include ../spice/vco.spice
 

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
 through it and reported only faults they could show. A second review of the plan added S1 to S3, and the
-first transistor runs added N1 to N3. Every figure below comes from the schematic, and names its
-configuration (``signoff/rictanktrim.toml``), bench and corner.
+first transistor runs added N1 to N3. A review of the first landing, made from its netlists, benches and
+logs and a rerun of its CI on a clean clone, added V1 to V7. Each figure names its configuration
+(``signoff/rictanktrim.toml`` unless another is named), bench and corner, and says whether the four drawn
+blocks ran extracted or as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -29,17 +31,18 @@ configuration (``signoff/rictanktrim.toml``), bench and corner.
      - serious
      - fast_hot with the unshielded coil at band code 31: the loop gain at code 0 is about 1.0 for
        practical sizes, so start-up within 200 ns fails.
-     - Base current of 13 units (0.26 mA), core pairs sized for gm/Id of at least 16 /V at 85 C.
-     - Row startup at every corner with both coils (CI); bench loopgain at each corner (run once): code-0 loop gain against a bottom-of-band stand-in tank of 1.09, 1.20 and 1.02 with the unshielded coil
-       and 1.32, 1.45 and 1.24 with the shielded coil at typ, slow_cold and fast_hot. The plan's target of 1.2
-       is missed with the unshielded coil at typ and fast_hot, and the start-up row is what is judged.
+     - Base current of 10 units (0.20 mA) and core pairs in weak inversion. The stand-in of the first loop-gain
+       bench is replaced by the real tank side (V4).
+     - Rows startup and startup_loop_gain at every corner with both coils (CI, extracted). The loop gain misses
+       1.1 at fast_hot with the unshielded coil and is listed as pending.
    * - R3
      - serious
      - With its gates on the tank common mode and its well on VTUNE, the varactor never accumulates at typ or
        slow_cold and inverts at the swing trough.
      - Gates coupled through MIM and biased at VTUNE through rppd, source, drain and n-well on VSS.
-     - Bench varactor_cv at each corner (run once): 25.1, 32.9 and 60.0 fF at VTUNE 0.2, 0.6 and 1.0 V at typ, 24.8 to 58.6 fF at slow_cold and
-       25.6 to 61.3 fF at fast_hot, Q at least 41.7. Rows band_tuning, band_step and band_top (CI).
+     - Bench varactor_tune (``signoff/varactor.toml``, extracted): 53.2 to 89.4 fF a side from VTUNE 0.2 to
+       1.0 V at typ, Q of 31.5 to 33.0 at 0.2 V and 12.8 to 13.5 at 1.0 V over the three corners. Rows
+       band_tuning, band_step and band_top (CI, extracted).
    * - R4
      - serious
      - One LSB is 15 to 30 mV and the detector's rectification drop scales with nkT/q, so with a fixed
@@ -61,7 +64,10 @@ configuration (``signoff/rictanktrim.toml``), bench and corner.
      - moderate
      - Long followers are not quasi-static at 2.6 GHz, and the kit's default model (rfmode 0) would hide it.
      - Short followers.
-     - The efficiency comparison with rfmode 0 and 1 is not built yet (listed as pending).
+     - Bench trip at typ (run once) with the detector's and replica's followers switched to the RF model in a
+       scratch copy of the netlist: 410.2 and 408.6 mV at 2.30 and 2.60 GHz, against 407.7 and 410.0 mV with
+       the default model. The 2.5 mV move is inside the 1% efficiency budget, so the followers keep the default
+       model.
    * - R7
      - moderate
      - A comparator sharing CLK with the sequencer decided 75 to 87.5 ns after a code change, short of the
@@ -73,7 +79,8 @@ configuration (``signoff/rictanktrim.toml``), bench and corner.
    * - R8
      - moderate
      - The CPU table of the plan was too small for band points of 13 ns and a 300 ns start-up.
-     - One transient per corner and coil for the band, 300 ns for start-up, CPU recorded per bench.
+     - One transient per corner and coil for the band, 300 ns for start-up, CPU recorded per bench. Revised
+       under V5.
      - CPU time per bench and the CI wall time are recorded in the README.
    * - S1
      - serious
@@ -113,11 +120,76 @@ configuration (``signoff/rictanktrim.toml``), bench and corner.
      - The varactor's accumulation charge reaches the channel only through the n-well. With the kit's RF
        model option (rfmode 1) its Q falls to 1 to 2 and it no longer tunes. The default model has no well
        resistance and gives Q of 42 to 47.
-     - Open. The well taps of the drawn varactor must sit at the gate edge, and its extracted Q must be checked.
-     - Listed as pending until the varactor is drawn and extracted.
+     - Closed by V2: the varactor runs the RF model, as twelve single-finger devices a side with an n-well tap
+       ring round every gate.
+     - Bench varactor_tune (``signoff/varactor.toml``, extracted, typ): Q of 32.3 and 13.1 at VTUNE 0.2 and
+       1.0 V. Rows band_tuning and band_bottom (CI, extracted).
    * - N3
      - moderate
      - The band bank's switch nodes settle in about 5 ns when a bit turns on and 100 to 140 ns when it turns
        off, so a band point taken 4.5 ns after a code change showed false steps at carries.
      - Band points of 16 ns, measured from 6.5 ns after the change.
      - Row band_step (CI).
+   * - V1
+     - moderate
+     - The seven leaf schematics held no wires: every device connected by net labels alone, so the pictures
+       showed no cross-coupling, mirror or latch.
+     - Each schematic is drawn with wires, signal flow from left to right, supplies at the top and bottom,
+       halves mirrored and size reasons beside the devices. Repeated devices are vector instances. The band
+       bank's slices are written by ``band_bank.py``, which draws their wires; the other writers are gone.
+     - Each new netlist was compared device by device with the one before (model, parameters and nets): equal,
+       apart from instance names and the estimated wire loads that the drawn blocks dropped. Each schematic
+       was rendered and looked at.
+   * - V2
+     - serious
+     - The varactor's accumulation path through the n-well was lost in the model. Under the RF model the
+       varactor of the time (w=14u l=1u ng=7) had a Q of 1.1 and tuned by -0.4%, and the band bottom rose to
+       2.31 GHz at fast_hot.
+     - RF model (rfmode 1) on the varactor, twelve single fingers of 5 um by 0.3 um a side behind a 26 um MIM.
+       The core pairs keep the RF model too, since it moves their loop gain by 5%. The bank switches keep the
+       default model (0.6% on a band edge).
+     - Bench varactor_tune (``signoff/varactor.toml``, extracted); rows band_bottom, band_top and band_tuning
+       (CI, extracted); the record in the design failures.
+   * - V3
+     - serious
+     - One base current must give a code-0 loop gain of at least 1.1 with the unshielded coil at the bottom of
+       the band and at most 420 mV with the shielded coil at 2.60 GHz, while the varactor's RF loss and the
+       drawn parasitics move both.
+     - The band is set by the extraction (pairs of 50 um, no fixed MIM), and the trim point of each corner
+       comes from a small-signal sweep of the extracted tank side. The base stays at 10 units, because the
+       shielded coil's code-0 swing sets it.
+     - Rows trimmed_swing, function_typ and startup (CI, extracted). The code-0 loop gain stays under 1.1 at
+       fast_hot with the unshielded coil and is listed as pending with three attempts.
+   * - V4
+     - serious
+     - The loop gain was taken on a stand-in of MIM and rppd, which gave 1.02 at fast_hot while start-up took
+       64 ns.
+     - Bench loopgain splits the core's admittance from the real tank side (varactor, bank, detector,
+       comparator and buffer) at band code 31 and VTUNE 1.0 V, with both coils. The stand-in is gone.
+     - Row startup_loop_gain (CI, at least 1.1) and the base-current fault, which it catches.
+   * - V5
+     - moderate
+     - CI took 2408 s before any extraction: the band bench walked 77 points of 16 ns through the macro and
+       its co-simulation, start-up ran 300 ns under noise stepped every 10 ps, and trim waited 250 ns for
+       START.
+     - Band on the tank side through kit buffers, two runs of 32 points of 12 ns; start-up with noise stepped
+       every 40 ps and a 20 ps time step; START at 100 ns in trim. reltol 1e-3 in place of 1e-4.
+     - CPU time of every bench and the CI wall time in the README. At typ with the shielded coil and the
+       schematic, reltol 1e-3 moved the band figures by 0.0027 GHz (bottom), 0.0101 GHz (top), 0.029%
+       (step) and 0.037% (tuning), a tenth of the margin or less for all but the step, which moved by a
+       sixth of its 0.18% margin. It runs at 1e-3 because 1e-4 took three times the CPU time under the RF
+       model.
+   * - V6
+     - minor
+     - ``make run`` simulated for 14 minutes with no word, then exited 1 with no output, because its filter
+       looked for lines that the command does not print.
+     - It says how long the run takes, then prints the command's own line with the code, swing and power,
+       and fails only when the run fails.
+     - ``make run`` on a clean clone.
+   * - V7
+     - moderate
+     - START went from its first flop straight into the search logic, so an edge near CLK could start the
+       search from a metastable value.
+     - Two synchroniser stages before the edge detector. DONE now comes 27 clocks after START is first
+       sampled.
+     - Directed sequencer testbench (``make test``) checks DONE at 27 clocks.

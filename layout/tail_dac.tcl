@@ -287,9 +287,9 @@ for {set j -1} {$j <= $side} {incr j} {
 
 lappend rows {rc {
     {R1 rhigh {0.5 36} {TAIL TAILF}}
-    {R2 rppd {1 9} {CZ VSS}}
+    {R2 rppd {1 11} {CZ VSS}}
     {C1 mim {20 20} {TAILF VSS}}
-    {C2 mim {70 70} {VC CZ}}
+    {C2 mim {75 75} {VC CZ}}
 }}
 
 # rows with a tie strip below and a channel of tracks above

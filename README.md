@@ -92,13 +92,16 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 
 | Command | What it does |
 |---|---|
-| `make` | netlists from the xschem schematics, and the sequencer compiled for ngspice's d_cosim |
+| `make` | netlists from the xschem schematics, GDS of the drawn blocks from their Magic scripts, and the sequencer compiled for ngspice's d_cosim |
+| `make rules` | the project's own LU.b and wide-line spacing measure on every GDS |
+| `make crossings` | block benches at the crossings of the ranges, outside CI (record in `doc/crossings.rst`) |
 | `make run` | the whole-circuit trim at typical with the shielded coil; prints the chosen code, swing and power |
-| `make test` | the project's own tests: coil model and the directed sequencer testbench |
+| `make test` | the project's own tests: coil model, directed sequencer testbench, rule measure and bus-loop phase margin |
 | `bash .ci/run` | build, tests, `signoff run` on every configuration in `signoff/`, and the pending list |
 
-Tools used from the machine: ngspice 45 with d_cosim, xschem, Icarus Verilog, the IHP SG13G2 PDK under
-`$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`. `make test` installs pytest into `build/venv`.
+Tools used from the machine: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, the IHP
+SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`. The first build installs pytest and
+the klayout module into `build/venv`.
 
 | Bench | Deck | Runs | CPU per run |
 |---|---|---|---|
@@ -113,14 +116,35 @@ the verdict SIGNOFF OPEN: every built row is met and the rows not built yet stan
 
 ## Layout
 
-Nothing is drawn yet. The core, tail DAC, varactor and band bank are to be laid out in Magic Tcl and their
-extraction used in the transistor rows. Until then every transistor figure comes from the schematic.
+The core, tail DAC, varactor and band bank are drawn in Magic, one Tcl script a block under `layout/`, which
+place the PDK's device generators and wire them (`make layout` writes the GDS to `build/gds`). The layout
+procedures shared by the four scripts are in `layout/procs/drawing.tcl`. Magic leaves the resistor marker
+layers out, and `layout/resistor_layers.py` adds them to the GDS.
+
+| Block | Size | Arrangement |
+|---|---|---|
+| vco_core | 106 x 46 um | each pair device as two 5-finger units in A B B A order with dummies, halves mirrored, VBN replica below |
+| tail_dac | 148 x 378 um | 7 x 7 common-centroid array of 20 um / 2 um units with a ring of dummies, amplifier rows and the 7 pF compensation MIM above |
+| varactor | 69 x 45 um | twelve single-finger PMOS a side, each gate in its own n-well tap ring |
+| band_bank | 176 x 42 um | 31 identical slices in one array, ordered 4 ... 3 2 2 1 0 1 2 2 3 ... 4, bit drivers at the end |
+
+Each drawn block has a configuration of kind analog, `signoff/CELL.toml`, with zero DRC errors in the PDK's
+KLayout deck, an LVS match and one row on its extraction at the three corners. In `signoff/rictanktrim.toml`
+the four blocks run on their extraction (capacitance only) and the rest on the schematic. `make rules` measures
+two PDK rules of its own on each GDS: every N+ area outside an n-well within 20 um of a contacted substrate tie
+(LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
+
+![vco_core](doc/layout_vco_core.png)
+![tail_dac](doc/layout_tail_dac.png)
+![varactor](doc/layout_varactor.png)
+![band_bank](doc/layout_band_bank.png)
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells; some are written by the script beside them, which says so |
+| xschem | leaf cells, drawn by hand except band_bank, which `band_bank.py` writes |
+| layout | Magic scripts of the drawn blocks and the project's own rule script |
 | spice | the coil model, the tank side (`vco`) and the macro (`rictanktrim`), hand-written |
 | rtl | the sequencer and its d_cosim wrapper |
 | bench | ngspice decks of the rows and of the blocks |

@@ -10,7 +10,7 @@ DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/rictanktrim.toml
-RUN_MINUTES := 14
+RUN_MINUTES := 25
 
 .PHONY: all netlists layout rules cosim run test signoff crossings clean
 

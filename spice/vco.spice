@@ -13,9 +13,10 @@ xdac TAIL IBN IREF VBN EN T0 T1 T2 T3 T4 VDD VSS tail_dac
 xvaractor P M VTUNE VSS varactor
 xbank P M B0 B1 B2 B3 B4 VDD VSS band_bank
 
-* estimated tank wiring, 30 fF differential
-xwire_p P VSS cparasitic c=30f
-xwire_m M VSS cparasitic c=30f
+* estimated tank wiring, inside the drawn blocks and between them, for runs on their schematics: 90 fF a
+* side gives the band bottom of the extracted tank side (small-signal sweep, fast_hot)
+xwire_p P VSS cparasitic c=90f
+xwire_m M VSS cparasitic c=90f
 
 * amplitude sensing
 xdetector P M VREF IREF DET REP VDD VSS amp_detector

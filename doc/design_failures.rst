@@ -221,3 +221,14 @@ edges and the bottom code's tuning:
 
 With the extraction the figure is 1.076, and the start-up row (at most 200 ns) is still met. The row stands
 as unmet in the pending list with that figure.
+
+Extracted transients past CI's limit
+------------------------------------
+With the four drawn blocks extracted, the models configuration did not fit CI. Magic extracts every finger as
+a device of its own, so the tank side held 863 MOS devices (about 150 on the schematics), 64 of them under the
+RF model, and 1775 wiring capacitors. The band runs had used 43 min of CPU each without finishing when the run
+was stopped, and a start-up run at slow_cold passed its time-out. The configuration runs the schematics instead,
+with the tank wiring of the drawn blocks as an estimate of 90 fF a side at the level above. That value puts the
+small-signal band bottom at fast_hot at 2.2506 GHz against 2.2500 GHz on the extraction. The top of the band
+comes out about 1.2% higher than on the extraction (2.694 against 2.661 GHz at slow_cold), because the
+extraction adds most at the bank's all-off state.

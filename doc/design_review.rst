@@ -33,7 +33,7 @@ blocks ran extracted or as schematics.
        practical sizes, so start-up within 200 ns fails.
      - Base current of 10 units (0.20 mA) and core pairs in weak inversion. The stand-in of the first loop-gain
        bench is replaced by the real tank side (V4).
-     - Rows startup and startup_loop_gain at every corner with both coils (CI, extracted). The loop gain misses
+     - Rows startup and startup_loop_gain at every corner with both coils (CI, schematic with estimated wiring). The loop gain misses
        1.1 at fast_hot with the unshielded coil and is listed as pending.
    * - R3
      - serious
@@ -42,7 +42,7 @@ blocks ran extracted or as schematics.
      - Gates coupled through MIM and biased at VTUNE through rppd, source, drain and n-well on VSS.
      - Bench varactor_tune (``signoff/varactor.toml``, extracted): 53.2 to 89.4 fF a side from VTUNE 0.2 to
        1.0 V at typ, Q of 31.5 to 33.0 at 0.2 V and 12.8 to 13.5 at 1.0 V over the three corners. Rows
-       band_tuning, band_step and band_top (CI, extracted).
+       band_tuning, band_step and band_top (CI, schematic with estimated wiring).
    * - R4
      - serious
      - One LSB is 15 to 30 mV and the detector's rectification drop scales with nkT/q, so with a fixed
@@ -123,7 +123,7 @@ blocks ran extracted or as schematics.
      - Closed by V2: the varactor runs the RF model, as twelve single-finger devices a side with an n-well tap
        ring round every gate.
      - Bench varactor_tune (``signoff/varactor.toml``, extracted, typ): Q of 32.3 and 13.1 at VTUNE 0.2 and
-       1.0 V. Rows band_tuning and band_bottom (CI, extracted).
+       1.0 V. Rows band_tuning and band_bottom (CI, schematic with estimated wiring).
    * - N3
      - moderate
      - The band bank's switch nodes settle in about 5 ns when a bit turns on and 100 to 140 ns when it turns
@@ -149,7 +149,7 @@ blocks ran extracted or as schematics.
        The core pairs keep the RF model too, since it moves their loop gain by 5%. The bank switches keep the
        default model (0.6% on a band edge).
      - Bench varactor_tune (``signoff/varactor.toml``, extracted); rows band_bottom, band_top and band_tuning
-       (CI, extracted); the record in the design failures.
+       (CI, schematic with estimated wiring); the record in the design failures.
    * - V3
      - serious
      - One base current must give a code-0 loop gain of at least 1.1 with the unshielded coil at the bottom of
@@ -158,7 +158,7 @@ blocks ran extracted or as schematics.
      - The band is set by the extraction (pairs of 50 um, no fixed MIM), and the trim point of each corner
        comes from a small-signal sweep of the extracted tank side. The base stays at 10 units, because the
        shielded coil's code-0 swing sets it.
-     - Rows trimmed_swing, function_typ and startup (CI, extracted). The code-0 loop gain stays under 1.1 at
+     - Rows trimmed_swing, function_typ and startup (CI, schematic with estimated wiring). The code-0 loop gain stays under 1.1 at
        fast_hot with the unshielded coil and is listed as pending with three attempts.
    * - V4
      - serious

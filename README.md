@@ -129,8 +129,12 @@ layers out, and `layout/resistor_layers.py` adds them to the GDS.
 | band_bank | 176 x 42 um | 31 identical slices in one array, ordered 4 ... 3 2 2 1 0 1 2 2 3 ... 4, bit drivers at the end |
 
 Each drawn block has a configuration of kind analog, `signoff/CELL.toml`, with zero DRC errors in the PDK's
-KLayout deck, an LVS match and one row on its extraction at the three corners. In `signoff/rictanktrim.toml`
-the four blocks run on their extraction (capacitance only) and the rest on the schematic. `make rules` measures
+KLayout deck, an LVS match and one row on its extraction at the three corners. The rows of
+`signoff/rictanktrim.toml` run on the schematics, with the tank wiring of the drawn blocks as an estimate of
+90 fF a side in `spice/vco.spice`, sized so that the band bottom matches a small-signal sweep of the
+extracted tank side. On the extraction the band runs had used 43 min of CPU each without finishing when CI was stopped, and a
+start-up run at slow_cold passed its time-out, because Magic extracts every finger as a device of its own (863 MOS, 64 of them under the RF model), which would take
+CI past its limit. This stands in `signoff/pending`. `make rules` measures
 two PDK rules of its own on each GDS: every N+ area outside an n-well within 20 um of a contacted substrate tie
 (LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
 

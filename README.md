@@ -57,31 +57,42 @@ rectification drop over temperature, so the threshold is set by VREF and one res
 
 ## Results
 
-Every transistor figure comes from the schematic (nothing is drawn yet), from the configuration
-`signoff/rictanktrim.toml`, bench and corner as named. unsh. is the unshielded coil (pgs 0), PGS the patterned
-ground shield coil (pgs 1). The trim runs set the band at 2.30 GHz on the unshielded coil and 2.60 GHz on the
-shielded one.
+The rows of `signoff/rictanktrim.toml` run on the schematics with the estimated tank wiring (see Layout), in
+the CI run of this revision on a clean clone. The drawn blocks' own rows run on their extraction in their
+analog configurations. unsh. is the unshielded coil (pgs 0), PGS the patterned ground shield coil (pgs 1).
+The trim runs set the band near 2.30 GHz on the unshielded coil and 2.60 GHz on the shielded one, from a
+small-signal sweep of the extracted tank side; on the schematic the shielded point sits about 1% higher.
 
 | Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | tank Q at 2.44 GHz (model) | reported | 6.95 unsh., 9.38 PGS | | | `python3 -m model.tank` |
-| startup, 90% of final swing after EN, code 0 | at most 200 ns | 77.3 unsh., 32.2 PGS | 81.8 unsh., 46.5 PGS | 64.3 unsh., 27.1 PGS | bench startup |
-| band_bottom, lowest frequency | at most 2.30 GHz | 2.192 unsh., 2.189 PGS | 2.148 unsh., 2.146 PGS | 2.236 unsh., 2.229 PGS | bench band |
-| band_top, highest frequency | at least 2.60 GHz | 2.672 unsh., 2.653 PGS | 2.642 unsh., 2.616 PGS | 2.689 unsh., 2.663 PGS | bench band |
-| band_step, largest adjacent step | at most 1.2% | 1.017 unsh., 0.962 PGS | 1.107 unsh., 1.030 PGS | 0.890 unsh., 0.828 PGS | bench band |
-| band_tuning, smallest tuning of a code | at least 2% | 2.788 unsh., 2.748 PGS | 2.146 unsh., 2.471 PGS | 3.022 unsh., 2.877 PGS | bench band |
-| function_typ, trimmed swing | 360 to 440 mV | 402.9 unsh. (code 7), 396.2 PGS (code 0) | | | bench trim |
-| trimmed_swing | 360 to 440 mV | as above | 405.4 unsh. (code 7), 418.9 PGS (code 0) | 396.0 unsh. (code 7), 399.7 PGS (code 0) | bench trim |
-| power at the trimmed code | at most 3.6 mW at typ | 1.59 unsh., 1.42 PGS | | | bench trim |
+| startup, 90% of final swing after EN, code 0 | at most 200 ns | 160.0 unsh., 61.0 PGS | 157.2 unsh., 94.8 PGS | 207.0 unsh. (unmet), 43.4 PGS | bench startup |
+| startup_loop_gain, code 0, band 31, VTUNE 1.0 V | at least 1.1 | 1.089 unsh. (unmet), 1.347 PGS | 1.170 unsh., 1.435 PGS | 1.046 unsh. (unmet), 1.304 PGS | bench loopgain |
+| band_bottom, lowest frequency | at most 2.30 GHz | 2.209 unsh., 2.212 PGS | 2.166 unsh., 2.167 PGS | 2.253 unsh., 2.258 PGS | bench band |
+| band_top, highest frequency | at least 2.60 GHz | 2.760 unsh., 2.747 PGS | 2.740 unsh., 2.720 PGS | 2.771 unsh., 2.755 PGS | bench band |
+| band_step, largest adjacent step | at most 1.2% | 1.102 unsh., 1.072 PGS | 1.236 unsh. (unmet), 1.172 PGS | 1.017 unsh., 0.957 PGS | bench band |
+| band_tuning, smallest tuning of a code | at least 2% | 3.318 unsh., 3.184 PGS | 3.102 unsh., 2.916 PGS | 3.468 unsh., 3.156 PGS | bench band |
+TRIMROWS
+| dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 67.2, 74.9 | 54.6, 73.1 | 70.5, 67.3 | bench dac_loop |
+| bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 453.9 | 948.3 | 289.0 | bench bias_startup |
 | agreement, trim_code, trim_swing | | not built yet | | | pending |
 | logic_bench, logic_reset, flow rows | | not built yet | | | pending |
 | phase noise (stretch) | at most -105 dBc/Hz | not built yet | | | |
 
-Typical figures at the trim point: DONE 27 clocks after START is sampled, and the CML buffer
-gives 525 to 534 mV peak differential into 20 fF per side (bench trim, typ). With the shielded coil the
-search ends at code 0 at every corner, because code 0 already gives 396 to 419 mV at 2.60 GHz. That is
-inside the limit but leaves no code below it, which the design review lists under S3.
+On the extraction (an earlier run of the same circuit, stopped for CI time) the bus loop kept 51.8 to 63.3
+degrees and the bias settled in 298 to 975 ns.
 
+Drawn blocks, extracted, in their analog configurations:
+
+| Row | Limit | typ | slow_cold | fast_hot | Configuration |
+|---|---|---|---|---|---|
+BLOCKROWS
+
+Trip amplitude of the detector and comparator over 20 fixed mismatch seeds (bench trip, shielded coil,
+2.60 GHz, schematic, run once with `signoff sim ... trip --samples 20`): 404.8 to 415.2 mV (mean 410.3,
+standard deviation 3.8) at typ, 399.6 to 410.0 mV (406.4, 3.7) at slow_cold, and 405.6 to 420.8 mV (414.0,
+4.0) at fast_hot, where 15 of the 20 draws ran before the run was stopped for CI time. The bench resolves the
+trip only to the 5 mV step of its ramp between decisions, which is part of the spread.
 
 ## Verification
 

@@ -86,7 +86,10 @@ Drawn blocks, extracted, in their analog configurations:
 
 | Row | Limit | typ | slow_cold | fast_hot | Configuration |
 |---|---|---|---|---|---|
-BLOCKROWS
+| core_gm, negative conductance at 2.25 GHz and 0.2 mA | at least 1.46 mS | 1.704 | 1.913 | 1.548 | signoff/vco_core.toml |
+| tail_ratio, tail current against (10 + code) x IREF, codes 0 and 31 | -5 to 5% | 0.53, 0.46 | -0.82, -0.82 | 3.64, 1.57 | signoff/tail_dac.toml |
+| varactor_tune, bottom code tuning, small-signal | at least 2% | 2.87 | 2.83 | 2.88 | signoff/varactor.toml |
+| band_bank_q, bank Q with every bit on at 2.3 GHz | at least 40 | 67.9 | 52.5 | 73.5 | signoff/band_bank.toml |
 
 Trip amplitude of the detector and comparator over 20 fixed mismatch seeds (bench trip, shielded coil,
 2.60 GHz, schematic, run once with `signoff sim ... trip --samples 20`): 404.8 to 415.2 mV (mean 410.3,

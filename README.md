@@ -117,16 +117,17 @@ Tools used from the machine: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLa
 SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`. The first build installs pytest and
 the klayout module into `build/venv`.
 
-| Bench | Deck | Runs | CPU per run |
+| Bench | Deck | Runs | CPU per run, this revision's CI run |
 |---|---|---|---|
-| startup | bench/startup.spice | 6 (3 corners, 2 coils) | about 6 min |
-| band | bench/band.spice | 6 | 16 to 22 min |
-| trim | bench/trim.spice | 6 | 12 to 16 min |
+| startup | bench/startup.spice | 6 (3 corners, 2 coils) | about 15 to 20 min |
+| band | bench/band.spice | 6 | about 15 to 20 min |
+| trim | bench/trim.spice | 6 | over 41 min, unfinished |
+| dac_loop, loopgain, bias_startup | | 6, 6, 3 | under 2 min |
 
-Each run is one single-threaded ngspice process. The times were taken with six to eight runs sharing the
-8 cores of the development machine (signoff sim, one corner at a time). The whole of `.ci/run` took 2408 s
-(40 minutes) of wall time on 8 cores, and its `signoff run` gave the same figures as the table above, with
-the verdict SIGNOFF OPEN: every built row is met and the rows not built yet stand in `signoff/pending`.
+Each run is one single-threaded ngspice process, with up to eight sharing the 8 cores; the CPU times are read
+from the process table during the run, so they are approximate. The CI run of this revision on a clean clone
+passed the drawn blocks' configurations and the start-up, band, loop-gain and bias rows, and had not finished
+its trim runs after 55 minutes; it is far over the 30 minutes aimed at. The trim bench is the one to shorten.
 
 ## Layout
 

@@ -126,7 +126,8 @@ the klayout module into `build/venv`.
 
 Each run is one single-threaded ngspice process, with up to eight sharing the 8 cores; the CPU times are read
 from the process table during the run, so they are approximate. The CI run of this revision on a clean clone
-passed the drawn blocks' configurations and the start-up, band, loop-gain and bias rows, and had not finished
+passed band_bank's configuration (the other three drawn blocks passed in their own runs), gave the start-up,
+band, loop-gain and bias figures above, and had not finished
 its trim runs after 55 minutes; it is far over the 30 minutes aimed at. The trim bench is the one to shorten.
 
 ## Layout

@@ -72,7 +72,7 @@ small-signal sweep of the extracted tank side; on the schematic the shielded poi
 | band_top, highest frequency | at least 2.60 GHz | 2.760 unsh., 2.747 PGS | 2.740 unsh., 2.720 PGS | 2.771 unsh., 2.755 PGS | bench band |
 | band_step, largest adjacent step | at most 1.2% | 1.102 unsh., 1.072 PGS | 1.236 unsh. (unmet), 1.172 PGS | 1.017 unsh., 0.957 PGS | bench band |
 | band_tuning, smallest tuning of a code | at least 2% | 3.318 unsh., 3.184 PGS | 3.102 unsh., 2.916 PGS | 3.468 unsh., 3.156 PGS | bench band |
-| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 405.7 mV PGS (code 1), 1.45 mW; unsh. unfinished | unfinished | unfinished | bench trim |
+| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 405.7 mV PGS (code 1), 1.45 mW; unsh. unfinished | unfinished | 397.1 mV PGS (code 1); unsh. unfinished | bench trim |
 | dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 67.2, 74.9 | 54.6, 73.1 | 70.5, 67.3 | bench dac_loop |
 | bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 453.9 | 948.3 | 289.0 | bench bias_startup |
 | agreement, trim_code, trim_swing | | not built yet | | | pending |
@@ -127,7 +127,7 @@ the klayout module into `build/venv`.
 Each run is one single-threaded ngspice process, with up to eight sharing the 8 cores; the CPU times are read
 from the process table during the run, so they are approximate. The CI run of this revision on a clean clone
 passed band_bank's configuration (the other three drawn blocks passed in their own runs), gave the start-up,
-band, loop-gain and bias figures above, and had finished one of its six trim runs when the session ended.
+band, loop-gain and bias figures above, and had finished two of its six trim runs when the session ended.
 It shared the machine with stray runs of an earlier, stopped CI run for half an hour. It is far over the 30
 minutes aimed at, and the trim bench is the one to shorten.
 

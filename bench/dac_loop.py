@@ -34,10 +34,7 @@ def break_loop(netlist, cell="tail_dac", gate="VC", source="BUS"):
     broken = []
     for index in range(start + 1, end):
         fields = lines[index].split()
-        if len(fields) < 6 or fields[0][0].upper() not in "XM":
-            continue
-        model = next((field for field in fields[5:] if field.lower() in MOS_MODELS), None)
-        if model is None or fields[5].lower() != model.lower():
+        if len(fields) < 6 or fields[0][0].upper() not in "XM" or fields[5].lower() not in MOS_MODELS:
             continue
         drain, gate_net, source_net = (net.lower() for net in fields[1:4])
         if gate_net == gate.lower() and source.lower() in (drain, source_net):

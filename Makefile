@@ -8,17 +8,18 @@ CELLS := vco_core tail_dac varactor band_bank amp_detector strongarm cml_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+JOINED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/rictanktrim.toml
 RUN_MINUTES := 25
 
-.PHONY: all netlists layout rules cosim run test signoff crossings clean
+.PHONY: all netlists layout extracted rules cosim run test signoff crossings extracted-rows clean
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 .DELETE_ON_ERROR:
 
-all: netlists layout cosim
+all: netlists layout extracted cosim
 
 netlists: $(NETLISTS)
 
@@ -37,6 +38,15 @@ build/gds/%.gds: layout/%.tcl layout/procs/drawing.tcl layout/resistor_layers.py
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "no $@ written"; tail -20 $(@D)/$*.log; exit 1; }
 	$(PYTHON) layout/resistor_layers.py $@
+
+# the drawn blocks as the models configuration simulates them: signoff's extraction of each, with the
+# fingers of every schematic transistor joined into one multi-finger instance
+extracted: $(JOINED)
+
+build/merged/%.spice: build/gds/%.gds build/xschem/%.spice layout/merge_fingers.py signoff/%.toml
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice build/xschem/$*.spice $@
 
 # latch-up tie distance and wide-line space, measured by the project's own script
 rules: $(LAYOUTS) $(VENV)/.done
@@ -65,6 +75,11 @@ signoff: all
 # JOBS=2 limits the simulations that signoff runs at once
 crossings: all
 	signoff run $(if $(JOBS),-j $(JOBS)) crossings/crossings.toml --out build/signoff/crossings
+
+# the rows of the models configuration on the extraction of the drawn blocks, outside CI for its CPU time
+# (record in doc/extracted.rst); JOBS limits the simulations that signoff runs at once
+extracted-rows: all
+	signoff run $(if $(JOBS),-j $(JOBS)) extracted/rictanktrim.toml --out build/signoff/extracted
 
 clean:
 	rm -rf build

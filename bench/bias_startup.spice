@@ -45,19 +45,14 @@ xload_m outm 0 cap_cmim w=3.65u l=3.65u
 save vtail#branch vdd
 tran 1n 1400n uic
 meas tran final avg vtail#branch from=1300n to=1400n
-let upper = 1.02 * final
-let lower = 0.98 * final
+* the last time point outside 2% of the final current; a current that approaches from one side
+* never crosses the far bound, so the band is tested point by point rather than by crossings
 let ramp_end = 100n
-let last_upper = ramp_end
-let last_lower = ramp_end
-meas tran last_upper when vtail#branch=$&upper cross=last
-meas tran last_lower when vtail#branch=$&lower cross=last
+let outside = abs(vtail#branch - final) gt (0.02 * abs(final))
+let last_outside = vecmax(time * outside)
 let settled = ramp_end
-if last_upper gt settled
-  let settled = last_upper
-end
-if last_lower gt settled
-  let settled = last_lower
+if last_outside gt settled
+  let settled = last_outside
 end
 let settle_ns = (settled - ramp_end) * 1e9
 let tail_ua = final * 1e6

@@ -232,3 +232,42 @@ with the tank wiring of the drawn blocks as an estimate of 90 fF a side at the l
 small-signal band bottom at fast_hot at 2.2506 GHz against 2.2500 GHz on the extraction. The top of the band
 comes out about 1.2% higher than on the extraction (2.694 against 2.661 GHz at slow_cold), because the
 extraction adds most at the bank's all-off state.
+
+Fix: the configuration runs the drawn blocks on their extraction again, with the fingers of each schematic
+transistor joined into one multi-finger instance (layout/merge_fingers.py, make extracted). The script keeps
+every wiring capacitor, MIM and resistor segment of signoff's extraction and sums each finger's own junction
+areas and perimeters on each terminal; a group of fingers that does not add up to a schematic device stops the
+build. The core pairs then run as the schematic's 10-finger RF devices rather than as ten single-finger ones,
+which is the kit model's description of a multi-finger device. The estimate at the level above is back to
+30 fF a side, for the wiring between the blocks only.
+
+Bias start-up close to its limit at slow_cold
+---------------------------------------------
+The bias_startup bench gave 948 to 975 ns at slow_cold (limit 1000 ns), and in one CI run no value at all:
+the tail current came up from below and never crossed 102% of its final value, so the crossing measure
+found nothing. Two delays added up after the supply ramp: the cascode bias chain (NC through M6, a 0.5/8 um
+trickle device) needed about 250 ns to turn on, and only then did DB rise to VDD and the bus amplifier slew
+VC from 0 to 0.84 V into its 8.4 pF compensation capacitor, about 640 ns, slowing near the top as its PMOS
+load ran out of headroom.
+
+Fix: a start-up device M61 (NMOS 8/0.5 um, drain VDD, gate DB, source VC) pulls VC up while DB sits at VDD,
+that is while the replica unit carries no current. In regulation DB is about 0.2 V and VC 0.5 to 0.84 V, so
+its gate is below its source and it is off; it adds about 30 fF to VC. A larger trickle device M6 was tried as
+well (1/2 um and 0.5/2 um) and left out: it moved the tail current by 0.4 to 1.6%, through the cascode bias
+of the reference branch. An NMOS from VDD to NC with its gate on N1 also shortened the dead time, and was
+left out because it leaked at fast_hot (0.6% more tail current). With M61 alone the bench gives 256.5, 579.8
+and 169.5 ns at typ, slow_cold and fast_hot (signoff sim bias_startup, schematic). The settling time is now
+the last time point outside 2% of the final current, which needs no crossing.
+
+Decision before DET has settled
+-------------------------------
+The decision bench, built for review fault R7, steps the tail code from 16 to 8 on a rising CLK edge and reads
+DET less REP over the 2 ns before the comparator's decision 112.5 ns later. On the extraction (shielded coil,
+trim band point) it is 1.82, 1.50 and 0.27 mV from its value 200 ns later at typ, slow_cold and fast_hot,
+after a step of 67 to 70 mV, against the 0.5 mV that the review asks (the comparator's offset is 0.5 mV at
+1 sigma). The value 8 and 9 clocks after the decision differs by 0.02 to 0.04 mV, so the reference is
+settled. The residual is 2 to 3% of the step; the detector's hold node is pulled down by a sink of about
+3.3 uA on about 1 pF, and the bus loop of the tail DAC settles with the zero of its compensation (2.9 kohm and
+8.4 pF, 24 ns). Which of the two leaves the residual has not been separated yet, and nothing is mended: a
+longer settle count changes DONE and the trim bench's length, a larger sink moves the trip amplitude, and
+either needs the trim and trip runs again.

@@ -74,8 +74,12 @@ blocks ran extracted or as schematics.
        100 ns chain of DAC bias, envelope and hold capacitor.
      - The comparator decides on the falling edge, the settle count is 5, the decision comes 112.5 ns after the
        code change, and DONE comes 27 clocks after START (two synchroniser stages and the edge detector).
-     - Directed sequencer testbench (make test) checks DONE at 27 clocks. Row function_typ (CI). The check of
-       DET less REP at the decision against its final value is not built yet (listed as pending).
+     - Directed sequencer testbench (make test) checks DONE at 27 clocks. Row function_typ (CI). Bench decision
+       (the project's row decision_settling, CI): the tail code steps from 16 to 8 on a rising CLK edge, with the
+       shielded coil at the trim bench's band point, and DET less REP over the 2 ns before the decision (112.5 ns
+       later) is held against its value 200 ns later. On the extraction (signoff sim, this revision) it is
+       1.82, 1.50 and 0.27 mV off at typ, slow_cold and fast_hot, against 0.5 mV, after a step of 67 to 70 mV:
+       the fault is not closed, and the row stands as unmet in the pending list.
    * - R8
      - moderate
      - The CPU table of the plan was too small for band points of 13 ns and a 300 ns start-up.

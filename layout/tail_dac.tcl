@@ -251,6 +251,7 @@ foreach {name nets} {M2 {VBP IREF VSS} M8 {R2 R2 VSS} M24 {OT IREF VSS} M60 {IBN
 lappend row {M22 nmos {4 8 1} {XA SB OT}}
 lappend row {M23 nmos {4 8 1} {VC SA OT}}
 lappend row {M27 nmos {10 0.13 16} {VDD VC BUS}}
+lappend row {M61 nmos {4 0.5 2} {VDD DB VC}}
 lappend rows [list n $row]
 
 set row {}

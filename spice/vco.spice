@@ -13,10 +13,10 @@ xdac TAIL IBN IREF VBN EN T0 T1 T2 T3 T4 VDD VSS tail_dac
 xvaractor P M VTUNE VSS varactor
 xbank P M B0 B1 B2 B3 B4 VDD VSS band_bank
 
-* estimated tank wiring, inside the drawn blocks and between them, for runs on their schematics: 90 fF a
-* side gives the band bottom of the extracted tank side (small-signal sweep, fast_hot)
-xwire_p P VSS cparasitic c=90f
-xwire_m M VSS cparasitic c=90f
+* estimated tank wiring, defined by the configuration: 90 fF a side on the schematics
+* (spice/tank_wiring_schematic.spice), 30 fF between the blocks on their extraction
+* (spice/tank_wiring_extracted.spice)
+xwire P M VSS tank_wiring
 
 * amplitude sensing
 xdetector P M VREF IREF DET REP VDD VSS amp_detector

@@ -86,6 +86,11 @@ T {gate switch} 3780 130 0 0 0.2 0.2 {}
 T {gate pull-down} 3660 310 0 0 0.2 0.2 {}
 T {gate pull-down} 4030 310 0 0 0.2 0.2 {}
 T {minimum inverters for EN and the bits} -1700 580 0 0 0.2 0.2 {}
+T {start-up: pulls VC up
+while DB sits at VDD
+(replica still off); off
+in regulation, where DB
+is 0.2 V below VC} 280 -585 0 0 0.2 0.2 {}
 N -1800 -760 1300 -760 {}
 N -1800 500 4100 500 {}
 N -1800 360 1180 360 {}
@@ -367,6 +372,10 @@ N -500 810 -500 840 {}
 N -500 720 -500 780 {}
 N -540 690 -540 810 {}
 N -540 750 -560 750 {}
+N 260 -650 260 -760 {}
+N 260 -590 260 -500 {}
+N 260 -620 270 -620 {}
+N 270 -620 270 -660 {}
 C {devices/iopin.sym} 4100 340 0 0 {name=p1 lab=TAIL}
 C {devices/iopin.sym} -1800 300 0 1 {name=p2 lab=IBN}
 C {devices/iopin.sym} -1800 360 0 1 {name=p3 lab=IREF}
@@ -557,3 +566,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3920 420 0 0 {name=M59 w=320u l=2u ng=64 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} -1440 420 0 0 {name=M60 w=20u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -560 750 0 0 {name=l104 sig_type=std_logic lab=B4}
 C {devices/lab_pin.sym} -500 750 0 1 {name=l105 sig_type=std_logic lab=B4B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -620 0 0 {name=M61 w=8u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 -620 0 0 {name=l106 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 270 -660 0 1 {name=l107 sig_type=std_logic lab=VSS}

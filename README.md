@@ -141,7 +141,7 @@ layers out, and `layout/resistor_layers.py` adds them to the GDS.
 | Block | Size | Arrangement |
 |---|---|---|
 | vco_core | 106 x 46 um | each pair device as two 5-finger units in A B B A order with dummies, halves mirrored, VBN replica below |
-| tail_dac | 148 x 378 um | 7 x 7 common-centroid array of 20 um / 2 um units with a ring of dummies, amplifier rows and the 7 pF compensation MIM above |
+| tail_dac | 153 x 384 um | 7 x 7 common-centroid array of 20 um / 2 um units with a ring of dummies, amplifier rows and the 8.4 pF compensation MIM above |
 | varactor | 69 x 45 um | twelve single-finger PMOS a side, each gate in its own n-well tap ring |
 | band_bank | 176 x 42 um | 31 identical slices in one array, ordered 4 ... 3 2 2 1 0 1 2 2 3 ... 4, bit drivers at the end |
 

@@ -109,6 +109,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 | `make` | netlists from the xschem schematics, GDS of the drawn blocks from their Magic scripts, and the sequencer compiled for ngspice's d_cosim |
 | `make rules` | the project's own LU.b and wide-line spacing measure on every GDS |
 | `make crossings` | block benches at the crossings of the ranges, outside CI (record in `doc/crossings.rst`) |
+| `make extracted-rows` | the rows of the models configuration on the extraction of the drawn blocks, outside CI (record in `doc/extracted.rst`) |
 | `make run` | the whole-circuit trim at typical with the shielded coil; prints the chosen code, swing and power |
 | `make test` | the project's own tests: coil model, directed sequencer testbench, rule measure and bus-loop phase margin |
 | `bash .ci/run` | build, tests, `signoff run` on every configuration in `signoff/`, and the pending list |
@@ -146,12 +147,13 @@ layers out, and `layout/resistor_layers.py` adds them to the GDS.
 | band_bank | 176 x 42 um | 31 identical slices in one array, ordered 4 ... 3 2 2 1 0 1 2 2 3 ... 4, bit drivers at the end |
 
 Each drawn block has a configuration of kind analog, `signoff/CELL.toml`, with zero DRC errors in the PDK's
-KLayout deck, an LVS match and one row on its extraction at the three corners. The rows of
+KLayout deck, an LVS match and one row on its extraction at the three corners. In CI the rows of
 `signoff/rictanktrim.toml` run on the schematics, with the tank wiring of the drawn blocks as an estimate of
-90 fF a side in `spice/vco.spice`, sized so that the band bottom matches a small-signal sweep of the
-extracted tank side. On the extraction the band runs had used 43 min of CPU each without finishing when CI was stopped, and a
-start-up run at slow_cold passed its time-out, because Magic extracts every finger as a device of its own (863 MOS, 64 of them under the RF model), which would take
-CI past its limit. This stands in `signoff/pending`. `make rules` measures
+90 fF a side (`spice/tank_wiring_schematic.spice`), sized so that the band bottom matches a small-signal sweep
+of Magic's extraction of the tank side. `make extracted-rows` runs the same rows on the extraction, with the
+fingers of each transistor joined into the schematic's multi-finger device (`make extracted`,
+`layout/merge_fingers.py`), at about twice the CPU; it has not been run whole, and the benches run on it are
+recorded in `doc/extracted.rst`. Both stand in `signoff/pending`. `make rules` measures
 two PDK rules of its own on each GDS: every N+ area outside an n-well within 20 um of a contacted substrate tie
 (LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
 
@@ -165,10 +167,12 @@ two PDK rules of its own on each GDS: every N+ area outside an n-well within 20 
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells, drawn by hand except band_bank, which `band_bank.py` writes |
-| layout | Magic scripts of the drawn blocks and the project's own rule script |
-| spice | the coil model, the tank side (`vco`) and the macro (`rictanktrim`), hand-written |
+| layout | Magic scripts of the drawn blocks, the project's own rule script and the finger-joining script for the extraction |
+| extracted | the configuration that runs the rows on the extraction (make extracted-rows) |
+| crossings | the configuration of the block benches at the crossings of the ranges (make crossings) |
+| spice | the coil model, the tank side (`vco`), the macro (`rictanktrim`) and the two tank-wiring estimates, hand-written |
 | rtl | the sequencer and its d_cosim wrapper |
 | bench | ngspice decks of the rows and of the blocks |
 | model | the Python model, so far the coil and tank Q |
 | signoff | the sign-off configuration, its locked limits and the pending list |
-| doc | design review and design failures |
+| doc | design review, design failures, the crossings and extraction records, layout pictures |

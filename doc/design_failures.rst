@@ -266,8 +266,10 @@ DET less REP over the 2 ns before the comparator's decision 112.5 ns later. On t
 trim band point) it is 1.82, 1.50 and 0.27 mV from its value 200 ns later at typ, slow_cold and fast_hot,
 after a step of 67 to 70 mV, against the 0.5 mV that the review asks (the comparator's offset is 0.5 mV at
 1 sigma). The value 8 and 9 clocks after the decision differs by 0.02 to 0.04 mV, so the reference is
-settled. The residual is 2 to 3% of the step; the detector's hold node is pulled down by a sink of about
-3.3 uA on about 1 pF, and the bus loop of the tail DAC settles with the zero of its compensation (2.9 kohm and
-8.4 pF, 24 ns). Which of the two leaves the residual has not been separated yet, and nothing is mended: a
-longer settle count changes DONE and the trim bench's length, a larger sink moves the trip amplitude, and
-either needs the trim and trip runs again.
+settled. The residual is 2 to 3% of the step. A probe run of the same bench at typ on the extraction, with BUS,
+VC and the DAC gates saved, shows BUS and VC back within 1 mV 25 ns after the step, while DET less REP decays
+with a time constant of about 28 ns (18.6 mV off 50 ns after the step, 3.1 mV off 100 ns after it). The
+residual is therefore the detector's: its hold node (about 1 pF pulled down by a sink of about 3.3 uA) and the
+follower gates' bias network (about 30 kohm and 0.5 pF). Nothing is mended yet: a larger sink moves the trip
+amplitude, a smaller gate resistor loads the tank, and a longer settle count changes DONE and the trim
+bench's length; each needs the trip and trim runs again.

@@ -48,17 +48,18 @@ estimate); the trim bench and the points not listed were not run on the extracti
      - 181.7 ns (final swing 90.6 mV)
    * - band, unsh.: bottom, top, largest step, smallest tuning
      - 2.30 GHz, 2.60 GHz, 1.2%, 2%
-     - see below
+     - 2.246 GHz, 2.777 GHz, 1.265% (unmet), 3.165%
      - 2.206 GHz, 2.762 GHz, 1.322% (unmet), 2.941%
-     - see below
+     - not finished
    * - decision, decision_settling (PGS)
      - at most 0.5 mV
      - 1.82 mV (unmet)
      - 1.50 mV (unmet)
      - 0.27 mV
 
-The band sits higher on this extraction than on the schematics with 90 fF: at slow_cold with the unshielded
-coil the bottom is 2.206 GHz against 2.166 GHz. The 90 fF estimate was set against Magic's own extraction,
+The band runs at fast_hot and those with the shielded coil were stopped unfinished, to leave the machine to a
+CI run. The band sits higher on this extraction than on the schematics with 90 fF: with the unshielded coil
+the bottom is 2.246 GHz against 2.209 GHz at typ and 2.206 GHz against 2.166 GHz at slow_cold. The 90 fF estimate was set against Magic's own extraction,
 where every finger of the core's RF pairs is simulated as a device of its own, with more gate capacitance than
 the kit's model of one 10-finger device. The small-signal frequency at band 31 and VTUNE 1.0 V at fast_hot
 (2.287 GHz unshielded) is within 0.6% of the 2.30 GHz limit on the band bottom, and the oscillation comes out

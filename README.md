@@ -58,7 +58,8 @@ rectification drop over temperature, so the threshold is set by VREF and one res
 ## Results
 
 The rows of `signoff/rictanktrim.toml` run on the schematics with the estimated tank wiring (see Layout), in
-the CI run of this revision on a clean clone. The drawn blocks' own rows run on their extraction in their
+the CI run of this revision on a clean clone (the project's own rows startup_loop_gain and decision_settling
+included). The drawn blocks' own rows run on their extraction in their
 analog configurations. unsh. is the unshielded coil (pgs 0), PGS the patterned ground shield coil (pgs 1).
 The trim runs set the band near 2.30 GHz on the unshielded coil and 2.60 GHz on the shielded one, from a
 small-signal sweep of the extracted tank side; on the schematic the shielded point sits about 1% higher.
@@ -66,21 +67,21 @@ small-signal sweep of the extracted tank side; on the schematic the shielded poi
 | Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | tank Q at 2.44 GHz (model) | reported | 6.95 unsh., 9.38 PGS | | | `python3 -m model.tank` |
-| startup, 90% of final swing after EN, code 0 | at most 200 ns | 160.0 unsh., 61.0 PGS | 157.2 unsh., 94.8 PGS | 207.0 unsh. (unmet), 43.4 PGS | bench startup |
+| startup, 90% of final swing after EN, code 0 | at most 200 ns | 160.0 unsh., 61.0 PGS | 157.2 unsh., 95.3 PGS | 207.0 unsh. (unmet), 43.4 PGS | bench startup |
 | startup_loop_gain, code 0, band 31, VTUNE 1.0 V | at least 1.1 | 1.089 unsh. (unmet), 1.347 PGS | 1.170 unsh., 1.435 PGS | 1.046 unsh. (unmet), 1.304 PGS | bench loopgain |
 | band_bottom, lowest frequency | at most 2.30 GHz | 2.209 unsh., 2.212 PGS | 2.166 unsh., 2.167 PGS | 2.253 unsh., 2.258 PGS | bench band |
 | band_top, highest frequency | at least 2.60 GHz | 2.760 unsh., 2.747 PGS | 2.740 unsh., 2.720 PGS | 2.771 unsh., 2.755 PGS | bench band |
 | band_step, largest adjacent step | at most 1.2% | 1.102 unsh., 1.072 PGS | 1.236 unsh. (unmet), 1.172 PGS | 1.017 unsh., 0.957 PGS | bench band |
 | band_tuning, smallest tuning of a code | at least 2% | 3.318 unsh., 3.184 PGS | 3.102 unsh., 2.916 PGS | 3.468 unsh., 3.156 PGS | bench band |
 | function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 405.7 mV PGS (code 1), 1.45 mW; unsh. unfinished | unfinished | 397.1 mV PGS (code 1); unsh. unfinished | bench trim |
-| dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 67.2, 74.9 | 54.6, 73.1 | 70.5, 67.3 | bench dac_loop |
-| bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 453.9 | 948.3 | 289.0 | bench bias_startup |
+| dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 69.7, 73.0 | 61.2, 70.7 | 66.4, 66.7 | bench dac_loop |
+| bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 256.5 | 579.8 | 169.5 | bench bias_startup |
+| decision_settling, DET less REP at the decision after code 16 to 8, PGS | at most 0.5 mV | 1.737 (unmet) | 1.677 (unmet) | 0.305 | bench decision |
 | agreement, trim_code, trim_swing | | not built yet | | | pending |
 | logic_bench, logic_reset, flow rows | | not built yet | | | pending |
 | phase noise (stretch) | at most -105 dBc/Hz | not built yet | | | |
 
-On the extraction (an earlier run of the same circuit, stopped for CI time) the bus loop kept 51.8 to 63.3
-degrees and the bias settled in 298 to 975 ns.
+Some of the same rows on the extraction of the drawn blocks are in `doc/extracted.rst`.
 
 Drawn blocks, extracted, in their analog configurations:
 

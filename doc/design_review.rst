@@ -109,8 +109,10 @@ blocks ran extracted or as schematics.
        gives 451 mV at 2.60 GHz with the shielded coil.
      - The trim bench sets BAND and VTUNE at each corner for 2.60 GHz with the shielded coil and 2.30 GHz with
        the unshielded coil, from the band run of that corner. The case held here: at 13 base units code 0 gave
-       511 mV at typ with the shielded coil. The base is now 10 units, and code 0 gives 396.2, 418.9 and
-       399.7 mV at typ, slow_cold and fast_hot there, with no lower code to fall back on.
+       511 mV at typ with the shielded coil. The base is now 10 units. In the CI run of the current revision
+       (schematic with estimated wiring) the sequencer settles on code 1 with the shielded coil, 405.7 mV at
+       typ and 397.1 mV at fast_hot, and on codes 8 to 10 with the unshielded coil (395.8, 401.8 and
+       414.1 mV at typ, slow_cold and fast_hot).
      - Rows trimmed_swing and function_typ (CI, bench trim). The trimsearch bench will take the same points.
    * - N1
      - serious

@@ -73,7 +73,7 @@ small-signal sweep of the extracted tank side; on the schematic the shielded poi
 | band_top, highest frequency | at least 2.60 GHz | 2.760 unsh., 2.747 PGS | 2.740 unsh., 2.720 PGS | 2.771 unsh., 2.755 PGS | bench band |
 | band_step, largest adjacent step | at most 1.2% | 1.102 unsh., 1.072 PGS | 1.236 unsh. (unmet), 1.172 PGS | 1.017 unsh., 0.957 PGS | bench band |
 | band_tuning, smallest tuning of a code | at least 2% | 3.318 unsh., 3.184 PGS | 3.102 unsh., 2.916 PGS | 3.468 unsh., 3.156 PGS | bench band |
-| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 405.7 mV PGS (code 1), 1.45 mW; unsh. unfinished | unfinished | 397.1 mV PGS (code 1); unsh. unfinished | bench trim |
+| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 395.8 mV unsh. (code 8), 1.61 mW; 405.7 mV PGS (code 1), 1.45 mW | 401.8 mV unsh. (code 8); PGS met, SC_PGS | 414.1 mV unsh. (code 10); 397.1 mV PGS (code 1) | bench trim |
 | dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 69.7, 73.0 | 61.2, 70.7 | 66.4, 66.7 | bench dac_loop |
 | bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 256.5 | 579.8 | 169.5 | bench bias_startup |
 | decision_settling, DET less REP at the decision after code 16 to 8, PGS | at most 0.5 mV | 1.737 (unmet) | 1.677 (unmet) | 0.305 | bench decision |
@@ -119,19 +119,23 @@ Tools used from the machine: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLa
 SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`. The first build installs pytest and
 the klayout module into `build/venv`.
 
-| Bench | Deck | Runs | CPU per run, this revision's CI run |
+| Bench | Deck | Runs | Wall time per run in the CI run of this revision |
 |---|---|---|---|
-| startup | bench/startup.spice | 6 (3 corners, 2 coils) | about 15 to 20 min |
-| band | bench/band.spice | 6 | about 15 to 20 min |
-| trim | bench/trim.spice | 6 | about 35 min at typ with the shielded coil |
-| dac_loop, loopgain, bias_startup | | 6, 6, 3 | under 2 min |
+| trim | bench/trim.spice | 6 (3 corners, 2 coils) | 29 to 44 min at fast_hot, 38 to 52 at typ, 61 to 73 at slow_cold |
+| band | bench/band.spice | 6 | 19 to 24 min |
+| decision | bench/decision.spice | 3 (shielded coil) | 11 to 13 min |
+| startup | bench/startup.spice | 6 | 4 to 8 min |
+| dac_loop, loopgain, bias_startup | | 6, 6, 3 | under 1 min |
 
-Each run is one single-threaded ngspice process, with up to eight sharing the 8 cores; the CPU times are read
-from the process table during the run, so they are approximate. The CI run of this revision on a clean clone
-passed band_bank's configuration (the other three drawn blocks passed in their own runs), gave the start-up,
-band, loop-gain and bias figures above, and had finished two of its six trim runs when the session ended.
-It shared the machine with stray runs of an earlier, stopped CI run for half an hour. It is far over the 30
-minutes aimed at, and the trim bench is the one to shorten.
+Each run is one single-threaded ngspice process, with up to eight sharing the 8 cores, so the wall time of a
+run is close to its CPU time; the times are read from the run folders' file times. The CI run of this
+revision's code on a clean clone with an empty HOME took 6077 s, 101 minutes, against the 30 minutes aimed at
+and close to CI's limit of 120; for its first 20 minutes it shared the machine with four band runs of the
+extraction. The trim runs start only after the start-up and band runs free their cores (the rows' order), and
+the slow_cold trim runs, over an hour each, end last. That run failed on one check: signoff's faults check
+found that the planted base-current fault's row (startup_loop_gain) already fails without it, and asked for
+the fault to be listed as pending, which it now is. Every other configuration passed, and every other miss
+of the models configuration was on the pending list.
 
 ## Layout
 

@@ -279,8 +279,8 @@ CI near its limit
 The CI run of this revision took 6077 s on 8 cores. The whole-circuit trim bench is the cause: each of its
 six runs simulates 925 ns of the macro at full swing with the varactor and core pairs under the kit's RF model,
 whose non-quasi-static network (five points a device) makes about 2.5 times the work of the default model
-(a 250 ns trim run at typ: 303 s with the RF model, 121 s without it, 219 s and 249 s with it on the core or
-the varactor alone). Trapezoidal integration was 15% faster over the same 250 ns and gave the same swing
+(the trim deck cut to 250 ns, typ, unshielded coil, schematic, run once each: 303 s with the RF model, 121 s
+without it, 219 s and 249 s with it on the core or the varactor alone). Trapezoidal integration was 15% faster over the same 250 ns and gave the same swing
 within 0.1%, but a different start-up from the kick, and a larger trtol changed nothing; neither was adopted.
 The slow_cold runs took over an hour, and the trim runs start only after the start-up and band runs have freed
 their cores. Not mended yet: the candidates are a shorter trim run (START earlier and a shorter final window,

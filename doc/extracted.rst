@@ -6,8 +6,9 @@ estimated as 90 fF a side (``spice/tank_wiring_schematic.spice``). ``make extrac
 on the extraction (``extracted/rictanktrim.toml``): signoff's extraction of the core, tail DAC, varactor and
 band bank, with the fingers of each transistor joined into the schematic's multi-finger device by
 ``layout/merge_fingers.py`` (``make extracted``), and 30 fF a side for the wiring between the blocks
-(``spice/tank_wiring_extracted.spice``). Its runs take about twice the CPU of the schematic's (a band run
-about 30 min against 15 to 20), so the whole of it does not fit CI's time.
+(``spice/tank_wiring_extracted.spice``). Its runs take 1.5 to 2 times the CPU of the schematic's (a band run
+about 30 min against 19 to 24 in CI, a decision run 23 to 29 against 11 to 13), so the whole of it does not
+fit CI's time.
 
 The whole of ``make extracted-rows`` has not been run yet. The figures below come from single benches of this
 revision run with ``signoff sim`` on that configuration's netlists (the extracted blocks and the 30 fF
@@ -59,8 +60,8 @@ estimate); the trim bench and the points not listed were not run on the extracti
 
 The band runs at fast_hot and those with the shielded coil were stopped unfinished, to leave the machine to a
 CI run. The band sits higher on this extraction than on the schematics with 90 fF: with the unshielded coil
-the bottom is 2.246 GHz against 2.209 GHz at typ and 2.206 GHz against 2.166 GHz at slow_cold. The 90 fF estimate was set against Magic's own extraction,
-where every finger of the core's RF pairs is simulated as a device of its own, with more gate capacitance than
+the bottom is 2.246 GHz against 2.209 GHz at typ and 2.206 GHz against 2.166 GHz at slow_cold. The 90 fF
+estimate was set against Magic's own extraction, where every finger of the core's RF pairs is simulated as a device of its own, with more gate capacitance than
 the kit's model of one 10-finger device. The small-signal frequency at band 31 and VTUNE 1.0 V at fast_hot
 (2.287 GHz unshielded) is within 0.6% of the 2.30 GHz limit on the band bottom, and the oscillation comes out
 about 0.6% above the small-signal figure at slow_cold, so the band bottom at fast_hot has no margin on this

@@ -157,7 +157,7 @@ KLayout deck, an LVS match and one row on its extraction at the three corners. I
 90 fF a side (`spice/tank_wiring_schematic.spice`), sized so that the band bottom matches a small-signal sweep
 of Magic's extraction of the tank side. `make extracted-rows` runs the same rows on the extraction, with the
 fingers of each transistor joined into the schematic's multi-finger device (`make extracted`,
-`layout/merge_fingers.py`), at about twice the CPU; it has not been run whole, and the benches run on it are
+`layout/merge_fingers.py`), at 1.5 to 2 times the CPU; it has not been run whole, and the benches run on it are
 recorded in `doc/extracted.rst`. Both stand in `signoff/pending`. `make rules` measures
 two PDK rules of its own on each GDS: every N+ area outside an n-well within 20 um of a contacted substrate tie
 (LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2.

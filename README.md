@@ -73,7 +73,7 @@ small-signal sweep of the extracted tank side; on the schematic the shielded poi
 | band_top, highest frequency | at least 2.60 GHz | 2.760 unsh., 2.747 PGS | 2.740 unsh., 2.720 PGS | 2.771 unsh., 2.755 PGS | bench band |
 | band_step, largest adjacent step | at most 1.2% | 1.102 unsh., 1.072 PGS | 1.236 unsh. (unmet), 1.172 PGS | 1.017 unsh., 0.957 PGS | bench band |
 | band_tuning, smallest tuning of a code | at least 2% | 3.318 unsh., 3.184 PGS | 3.102 unsh., 2.916 PGS | 3.468 unsh., 3.156 PGS | bench band |
-| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 395.8 mV unsh. (code 8), 1.61 mW; 405.7 mV PGS (code 1), 1.45 mW | 401.8 mV unsh. (code 8); PGS met, SC_PGS | 414.1 mV unsh. (code 10); 397.1 mV PGS (code 1) | bench trim |
+| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 395.8 mV unsh. (code 8), 1.61 mW; 405.7 mV PGS (code 1), 1.45 mW | 401.8 mV unsh. (code 8); PGS met, its figure not kept (the run folder was emptied by a later run) | 414.1 mV unsh. (code 10); 397.1 mV PGS (code 1) | bench trim |
 | dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 69.7, 73.0 | 61.2, 70.7 | 66.4, 66.7 | bench dac_loop |
 | bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 256.5 | 579.8 | 169.5 | bench bias_startup |
 | decision_settling, DET less REP at the decision after code 16 to 8, PGS | at most 0.5 mV | 1.737 (unmet) | 1.677 (unmet) | 0.305 | bench decision |

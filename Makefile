@@ -19,7 +19,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 .DELETE_ON_ERROR:
 
-all: netlists layout extracted cosim
+all: netlists layout cosim
 
 netlists: $(NETLISTS)
 
@@ -78,7 +78,7 @@ crossings: all
 
 # the rows of the models configuration on the extraction of the drawn blocks, outside CI for its CPU time
 # (record in doc/extracted.rst); JOBS limits the simulations that signoff runs at once
-extracted-rows: all
+extracted-rows: all extracted
 	signoff run $(if $(JOBS),-j $(JOBS)) extracted/rictanktrim.toml --out build/signoff/extracted
 
 clean:

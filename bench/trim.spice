@@ -35,10 +35,13 @@ rband2 band2_drive band2 200
 rband3 band3_drive band3 200
 rband4 band4_drive band4 200
 
-* enable, reset release, search start at 100 ns once the tank has started, 40 MHz clock
+* enable at 10 ns, reset release at 20 ns, START at 22 ns, 40 MHz clock with rising edges at 5 + 25k ns.
+* START is sampled at 30 ns and the sequencer sets code 16 at 80 ns; its first decision, 112.5 ns later, is
+* taken well above the threshold at every corner (the trimmed codes are 10 or less), so it does not wait for
+* the code-0 start-up to finish. DONE rises at 705 ns.
 ven en_drive 0 pwl(0 0 10n 0 {10n + edge} {vdd})
 vrst rst_drive 0 pwl(0 0 20n 0 {20n + edge} {vdd})
-vstart start_drive 0 pwl(0 0 100n 0 {100n + edge} {vdd})
+vstart start_drive 0 pwl(0 0 22n 0 {22n + edge} {vdd})
 vclk clk_drive 0 pulse(0 {vdd} 5n {edge} {edge} {12.5n - edge} 25n)
 vlow low_drive 0 0
 ren en_drive en 200
@@ -63,24 +66,31 @@ xload_m outm 0 cap_cmim w=3.65u l=3.65u
 * start kick, the devices are silent in transient
 ikick p m pulse(0 20u 12n 100p 100p 1n 1)
 
+* Trapezoidal integration in this deck (the configuration's options say gear, and a later .option wins): it
+* leaves the oscillation undamped and halved the CPU time of the slowest run, with the trimmed swing within
+* 1.2 mV and the code unchanged against gear where the decision was not on the trip (doc/design_failures.rst).
+.option method=trap
+
 .control
 save p m tail0 tail1 tail2 tail3 tail4 done outp outm vdd vdd#branch
-tran 10p 925n 0 10p
+tran 10p 800n 0 10p
 let diff = v(p) - v(m)
 let out = v(outp) - v(outm)
 let supply_volts = mean(v(vdd))
 let half = supply_volts / 2
 
 meas tran done_time when v(done)=$&half rise=1
-meas tran peak max diff from=835n to=925n
-meas tran trough min diff from=835n to=925n
-meas tran out_peak max out from=835n to=925n
-meas tran supply avg vdd#branch from=835n to=925n
-meas tran bit0 find v(tail0) at=925n
-meas tran bit1 find v(tail1) at=925n
-meas tran bit2 find v(tail2) at=925n
-meas tran bit3 find v(tail3) at=925n
-meas tran bit4 find v(tail4) at=925n
+* swing, output and supply over 40 ns from 55 ns after DONE, once the tank envelope has settled at the last
+* code (the same runs read the swing over the last 20 ns alone to within 0.03 mV)
+meas tran peak max diff from=760n to=800n
+meas tran trough min diff from=760n to=800n
+meas tran out_peak max out from=760n to=800n
+meas tran supply avg vdd#branch from=760n to=800n
+meas tran bit0 find v(tail0) at=800n
+meas tran bit1 find v(tail1) at=800n
+meas tran bit2 find v(tail2) at=800n
+meas tran bit3 find v(tail3) at=800n
+meas tran bit4 find v(tail4) at=800n
 
 let code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half)
 let swing_mv = 1e3 * (peak - trough) / 2

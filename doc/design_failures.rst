@@ -274,15 +274,58 @@ follower gates' bias network (about 30 kohm and 0.5 pF). Nothing is mended yet: 
 amplitude, a smaller gate resistor loads the tank, and a longer settle count changes DONE and the trim
 bench's length; each needs the trip and trim runs again.
 
+First attempt, not adopted: the hold capacitors C5 and C6 halved in area (26 to 18.4 um a side), in a copy
+of the schematic netlist of the decision bench (run once each, typ and slow_cold, shielded coil). The error
+fell from 1.74 to 1.22 mV at typ and from 1.68 to 1.58 mV at slow_cold, still three times the 0.5 mV asked,
+so the hold node is not the main time constant. A probe run of the same bench at typ (schematic, DET, REP and
+the tank's common mode averaged over 2 ns at the same phase of CLK) shows the tank's common mode settled
+within 20 ns of the step, DET still 3.0 mV above its settled value at the decision and drifting by a further
+2 mV between 300 and 465 ns, and REP, which the code step does not drive directly, 8 mV up 55 ns after the step and 1.3 mV
+up at the decision. Both point to the follower gates' bias networks: DET's gates (30 kohm to TAPD with the
+0.5 pF coupling capacitor and the followers' gate capacitance) and the replica's gate (30 kohm and 1 pF to
+TAPR, which itself sits behind the divider's resistance of about 15 kohm), so the comparator's kick and the
+detector's own charge reach them and leave with time constants of 20 to 70 ns. Next: a stiffer divider and
+a smaller replica gate resistor, with the trip bench and the trim runs repeated at every corner.
+
 CI near its limit
 -----------------
-The CI run of this revision took 6077 s on 8 cores. The whole-circuit trim bench is the cause: each of its
-six runs simulates 925 ns of the macro at full swing with the varactor and core pairs under the kit's RF model,
+The CI run of commit 8b0fd32 took 6077 s on 8 cores. The whole-circuit trim bench was the cause: each of its
+six runs simulated 925 ns of the macro at full swing with the varactor and core pairs under the kit's RF model,
 whose non-quasi-static network (five points a device) makes about 2.5 times the work of the default model
 (the trim deck cut to 250 ns, typ, unshielded coil, schematic, run once each: 303 s with the RF model, 121 s
-without it, 219 s and 249 s with it on the core or the varactor alone). Trapezoidal integration was 15% faster over the same 250 ns and gave the same swing
-within 0.1%, but a different start-up from the kick, and a larger trtol changed nothing; neither was adopted.
-The slow_cold runs took over an hour, and the trim runs start only after the start-up and band runs have freed
-their cores. Not mended yet: the candidates are a shorter trim run (START earlier and a shorter final window,
-about 10%), band points of 10 ns in place of 12 ns, and trapezoidal integration in the trim bench once its
-figures are compared at every corner.
+without it, 219 s and 249 s with it on the core or the varactor alone). A larger trtol changed nothing, and a
+20 ps time step saved 17% over the same 250 ns. The slow_cold runs took over an hour, and the trim runs start
+only after the start-up and band runs have freed their cores.
+
+Mended in the trim deck, from runs of the schematic netlists that the CI run of commit 1de0b15 wrote (the
+same circuit as now), eight ngspice runs sharing the 8 cores, CPU time from /usr/bin/time:
+
+- START at 22 ns in place of 100 ns, so that code 16 is set at 80 ns and DONE rises at 705 ns, and the swing
+  read over 760 to 800 ns, 55 ns after DONE, in place of 835 to 925 ns: 800 ns simulated in place of 925.
+  At slow_cold with the shielded coil under gear integration: code 1 and 406.263 mV against 406.246 mV from
+  the old deck, 3946 s of CPU against 4462 s. At fast_hot with the unshielded coil: code 10 and 413.919 mV
+  against 414.118 mV. The swing over the last 20 ns alone agreed with the 40 ns window to 0.03 mV in all six
+  runs below.
+- Trapezoidal integration in the trim deck alone (a later .option in the deck wins over the configuration's
+  gear): at slow_cold with the shielded coil 406.389 mV and 1863 s against gear's 406.263 mV and 3946 s on
+  the same deck. With both changes the six runs gave code 8 and 395.885 mV (typ, unshielded; CI run 8 and
+  395.841), code 1 and 406.542 mV (typ, shielded; 1 and 405.676), code 8 and 401.794 mV (slow_cold,
+  unshielded; 8 and 401.848), code 1 and 406.389 mV (slow_cold, shielded), code 9 and 390.014 mV (fast_hot,
+  unshielded; 10 and 414.118) and code 1 and 398.279 mV (fast_hot, shielded; 1 and 397.052), with 1131 to
+  1863 s of CPU each. Gear damps the oscillation a little and trap does not, so trap reads the swing up to
+  1.2 mV higher. At fast_hot with the unshielded coil the code-10 swing lies within about 1 mV of the trip
+  amplitude, and the last decision goes the other way: code 9 in place of 10, 390.0 in place of 414.1 mV,
+  both inside 360 to 440 mV and one LSB apart. Everywhere else the code is the same and the swing within
+  1.2 mV, under a tenth of its margin (at least 33 mV). Adopted.
+
+Tried for the band bench and not adopted:
+
+- Points of 9 ns, with the period count starting 4.5 ns after the code step in place of 6.5 ns (run once at
+  slow_cold with the unshielded coil and at typ with the shielded coil): every code within 0.12% of the 12 ns
+  run except code 16 at slow_cold, 0.63% higher, where bit 3's slice has just turned off and bit 4's turned
+  on. A run with 14 ns points (8.5 ns settling, slow_cold, unshielded) put code 16 0.055% above the 12 ns run
+  and the largest step, 15 to 16, at 1.159% against 1.236%. The band step read at the MSB transition
+  therefore still depends on the settling time by about 0.08%, and the bench needs a longer settle there (see
+  the band_step row of the pending list).
+- Trapezoidal integration in the band deck: the frequencies rose by 0.1 to 0.3% against gear on the same
+  9 ns deck, more than a tenth of the band edges' margins, so the band bench keeps gear.

@@ -179,12 +179,15 @@ blocks ran extracted or as schematics.
        its co-simulation, start-up ran 300 ns under noise stepped every 10 ps, and trim waited 250 ns for
        START.
      - Band on the tank side through kit buffers, two runs of 32 points of 12 ns; start-up with noise stepped
-       every 40 ps and a 20 ps time step; START at 100 ns in trim. reltol 1e-3 in place of 1e-4.
+       every 40 ps and a 20 ps time step; in trim, START at 22 ns, the swing read over 40 ns from 55 ns
+       after DONE (800 ns in all) and trapezoidal integration in its deck. reltol 1e-3 in place of 1e-4.
      - CPU time of every bench and the CI wall time in the README. At typ with the shielded coil and the
        schematic, reltol 1e-3 moved the band figures by 0.0027 GHz (bottom), 0.0101 GHz (top), 0.029%
        (step) and 0.037% (tuning), a tenth of the margin or less for all but the step, which moved by a
        sixth of its 0.18% margin. It runs at 1e-3 because 1e-4 took three times the CPU time under the RF
-       model.
+       model. The trim deck's changes kept every code and moved the swing by at most 1.2 mV, except at
+       fast_hot with the unshielded coil, where the code-10 swing lies on the trip and trap took code 9
+       (390.0 mV against 414.1 mV), with half the CPU time at slow_cold (runs in the design failures).
    * - V6
      - minor
      - ``make run`` simulated for 14 minutes with no word, then exited 1 with no output, because its filter

@@ -111,7 +111,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 | `make rules` | the project's own LU.b and wide-line spacing measure on every GDS |
 | `make crossings` | block benches at the crossings of the ranges, outside CI (record in `doc/crossings.rst`) |
 | `make extracted-rows` | the rows of the models configuration on the extraction of the drawn blocks, outside CI (record in `doc/extracted.rst`) |
-| `make run` | the whole-circuit trim at typical with the shielded coil, 38 min in this revision's CI run beside seven other runs; prints the chosen code, swing and power |
+| `make run` | the whole-circuit trim at typical with the shielded coil, 29 min in a run of this trim deck beside seven others; prints the chosen code, swing and power |
 | `make test` | the project's own tests: coil model, directed sequencer testbench, rule measure and bus-loop phase margin |
 | `bash .ci/run` | build, tests, `signoff run` on every configuration in `signoff/`, and the pending list |
 

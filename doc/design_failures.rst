@@ -316,7 +316,8 @@ same circuit as now), eight ngspice runs sharing the 8 cores, CPU time from /usr
   1.2 mV higher. At fast_hot with the unshielded coil the code-10 swing lies within about 1 mV of the trip
   amplitude, and the last decision goes the other way: code 9 in place of 10, 390.0 in place of 414.1 mV,
   both inside 360 to 440 mV and one LSB apart. Everywhere else the code is the same and the swing within
-  1.2 mV, under a tenth of its margin (at least 33 mV). Adopted.
+  1.2 mV, under a tenth of its margin (at least 33 mV). Adopted; the CI run of commit 9d956ef gave the same
+  six codes and swings and took 3238 s in all, the trim runs 20 to 33 min each.
 
 Tried for the band bench and not adopted:
 

@@ -110,9 +110,9 @@ blocks ran extracted or as schematics.
      - The trim bench sets BAND and VTUNE at each corner for 2.60 GHz with the shielded coil and 2.30 GHz with
        the unshielded coil, from the band run of that corner. The case held here: at 13 base units code 0 gave
        511 mV at typ with the shielded coil. The base is now 10 units. In the CI run of the current revision
-       (schematic with estimated wiring) the sequencer settles on code 1 with the shielded coil, 405.7 mV at
-       typ and 397.1 mV at fast_hot, and on codes 8 to 10 with the unshielded coil (395.8, 401.8 and
-       414.1 mV at typ, slow_cold and fast_hot).
+       (commit 9d956ef, schematic with estimated wiring) the sequencer settles on code 1 with the shielded
+       coil, 406.5, 406.4 and 398.3 mV at typ, slow_cold and fast_hot, and on codes 8, 8 and 9 with the
+       unshielded coil (395.9, 401.8 and 390.0 mV).
      - Rows trimmed_swing and function_typ (CI, bench trim). The trimsearch bench will take the same points.
    * - N1
      - serious

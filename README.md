@@ -73,7 +73,7 @@ small-signal sweep of the extracted tank side; on the schematic the shielded poi
 | band_top, highest frequency | at least 2.60 GHz | 2.760 unsh., 2.747 PGS | 2.740 unsh., 2.720 PGS | 2.771 unsh., 2.755 PGS | bench band |
 | band_step, largest adjacent step | at most 1.2% | 1.102 unsh., 1.072 PGS | 1.236 unsh. (unmet), 1.172 PGS | 1.017 unsh., 0.957 PGS | bench band |
 | band_tuning, smallest tuning of a code | at least 2% | 3.318 unsh., 3.184 PGS | 3.102 unsh., 2.916 PGS | 3.468 unsh., 3.156 PGS | bench band |
-| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 395.8 mV unsh. (code 8), 1.61 mW; 405.7 mV PGS (code 1), 1.45 mW | 401.8 mV unsh. (code 8); PGS met, its figure not kept (the run folder was emptied by a later run) | 414.1 mV unsh. (code 10); 397.1 mV PGS (code 1) | bench trim |
+| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 395.9 mV unsh. (code 8), 1.61 mW; 406.5 mV PGS (code 1), 1.45 mW | 401.8 mV unsh. (code 8); 406.4 mV PGS (code 1) | 390.0 mV unsh. (code 9); 398.3 mV PGS (code 1) | bench trim |
 | dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 69.7, 73.0 | 61.2, 70.7 | 66.4, 66.7 | bench dac_loop |
 | bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 256.5 | 579.8 | 169.5 | bench bias_startup |
 | decision_settling, DET less REP at the decision after code 16 to 8, PGS | at most 0.5 mV | 1.737 (unmet) | 1.677 (unmet) | 0.305 | bench decision |
@@ -111,7 +111,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 | `make rules` | the project's own LU.b and wide-line spacing measure on every GDS |
 | `make crossings` | block benches at the crossings of the ranges, outside CI (record in `doc/crossings.rst`) |
 | `make extracted-rows` | the rows of the models configuration on the extraction of the drawn blocks, outside CI (record in `doc/extracted.rst`) |
-| `make run` | the whole-circuit trim at typical with the shielded coil, 29 min in a run of this trim deck beside seven others; prints the chosen code, swing and power |
+| `make run` | the whole-circuit trim at typical with the shielded coil, 28 min in this revision's CI run beside seven other runs; prints the chosen code, swing and power |
 | `make test` | the project's own tests: coil model, directed sequencer testbench, rule measure and bus-loop phase margin |
 | `bash .ci/run` | build, tests, `signoff run` on every configuration in `signoff/`, and the pending list |
 
@@ -121,21 +121,22 @@ the klayout module into `build/venv`.
 
 | Bench | Deck | Runs | Wall time per run in the CI run of this revision |
 |---|---|---|---|
-| trim | bench/trim.spice | 6 (3 corners, 2 coils) | 29 to 44 min at fast_hot, 38 to 52 at typ, 61 to 73 at slow_cold |
-| band | bench/band.spice | 6 | 19 to 24 min |
-| decision | bench/decision.spice | 3 (shielded coil) | 11 to 13 min |
-| startup | bench/startup.spice | 6 | 4 to 8 min |
+| trim | bench/trim.spice | 6 (3 corners, 2 coils) | 20 to 23 min at fast_hot, 24 to 28 at typ, 27 to 33 at slow_cold |
+| band | bench/band.spice | 6 | 15 to 21 min |
+| decision | bench/decision.spice | 3 (shielded coil) | 12 to 13 min |
+| startup | bench/startup.spice | 6 | 3 to 5 min |
 | dac_loop, loopgain, bias_startup | | 6, 6, 3 | under 1 min |
 
 Each run is one single-threaded ngspice process, with up to eight sharing the 8 cores, so the wall time of a
 run is close to its CPU time; the times are read from the run folders' file times. The CI run of this
-revision's code on a clean clone with an empty HOME took 6077 s, 101 minutes, against the 30 minutes aimed at
-and close to CI's limit of 120; for its first 20 minutes it shared the machine with four band runs of the
-extraction. The trim runs start only after the start-up and band runs free their cores (the rows' order), and
-the slow_cold trim runs, over an hour each, end last. That run failed on one check: signoff's faults check
-found that the planted base-current fault's row (startup_loop_gain) already fails without it, and asked for
-the fault to be listed as pending, which it now is. Every other configuration passed, and every other miss
-of the models configuration was on the pending list.
+revision's code on a clean clone with an empty HOME took 3238 s, 54 minutes, against the 30 minutes aimed at
+and inside CI's limit of 120; the models configuration took 3156 s of it. The trim runs for the unshielded
+and shielded coil at slow_cold and fast_hot start only when the band runs free their cores, about 15 to 20
+minutes in (the rows' order), and the slow_cold run with the shielded coil ends last. The trim deck was
+shortened and moved to trapezoidal integration in this revision (runs in `doc/design_failures.rst`); the CI
+run of commit 8b0fd32 took 6077 s, and the remote CI of the last landing passed in 5753 s. Every
+configuration but the models one passed; every miss of the models configuration, and the planted
+base-current fault, whose row already fails without it, are on the pending list.
 
 ## Layout
 

@@ -325,8 +325,14 @@ Tried for the band bench and not adopted:
   slow_cold with the unshielded coil and at typ with the shielded coil): every code within 0.12% of the 12 ns
   run except code 16 at slow_cold, 0.63% higher, where bit 3's slice has just turned off and bit 4's turned
   on. A run with 14 ns points (8.5 ns settling, slow_cold, unshielded) put code 16 0.055% above the 12 ns run
-  and the largest step, 15 to 16, at 1.159% against 1.236%. The band step read at the MSB transition
-  therefore still depends on the settling time by about 0.08%, and the bench needs a longer settle there (see
-  the band_step row of the pending list).
+  and the largest step, 15 to 16, at 1.159% against 1.236%. The six corners and coils with 14 ns points
+  (schematic netlists of the CI run of commit 9d956ef, run once each) gave largest steps of 1.084 and 1.035%
+  at typ, 1.159 and 1.147% at slow_cold and 0.995 and 0.928% at fast_hot (unshielded and shielded), band
+  edges within 0.02% of the 12 ns runs. 18 ns points at slow_cold with the unshielded coil gave 1.097%, and
+  moved every code from 0 to 15 down by 0.01 to 0.1% against 14 ns (the codes above 15 by less than 0.04%):
+  the first half of the sweep is still settling slowly, probably the off slices' bottom plates, which the
+  swing pumps and only the rhigh bias resistors restore. The band step is therefore not settled at 12, 14 or
+  18 ns (1.236, 1.159 and 1.097% at slow_cold, unshielded), and the bench keeps 12 ns until a method that
+  reads settled codes is found (see the band_step row of the pending list).
 - Trapezoidal integration in the band deck: the frequencies rose by 0.1 to 0.3% against gear on the same
   9 ns deck, more than a tenth of the band edges' margins, so the band bench keeps gear.

@@ -313,8 +313,9 @@ same circuit as now), eight ngspice runs sharing the 8 cores, CPU time from /usr
   unshielded; 8 and 401.848), code 1 and 406.389 mV (slow_cold, shielded), code 9 and 390.014 mV (fast_hot,
   unshielded; 10 and 414.118) and code 1 and 398.279 mV (fast_hot, shielded; 1 and 397.052), with 1131 to
   1863 s of CPU each. Gear damps the oscillation a little and trap does not, so trap reads the swing up to
-  1.2 mV higher. At fast_hot with the unshielded coil the code-10 swing lies within about 1 mV of the trip
-  amplitude, and the last decision goes the other way: code 9 in place of 10, 390.0 in place of 414.1 mV,
+  1.2 mV higher. At fast_hot with the unshielded coil the code-10 swing lies close to the trip amplitude (the
+  trip bench's mean at fast_hot is 414.0 mV, measured with the shielded coil at 2.60 GHz; not run at this
+  coil's band point), and the last decision goes the other way: code 9 in place of 10, 390.0 in place of 414.1 mV,
   both inside 360 to 440 mV and one LSB apart. Everywhere else the code is the same and the swing within
   1.2 mV, under a tenth of its margin (at least 33 mV). Adopted; the CI run of commit 9d956ef gave the same
   six codes and swings and took 3238 s in all, the trim runs 20 to 33 min each.

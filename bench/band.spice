@@ -1,7 +1,15 @@
 rictanktrim band coverage on the tank side, band code stepped at VTUNE 1.0 V and then at 0.2 V
+* The code counts up from 0 to 31 in one transient per VTUNE. A bit that turns on settles within 4 ns (its
+* pull-downs), but a bit that turns off leaves its switch nodes to rise through the 150 kohm bias resistors,
+* slower the more slices share them, so each point waits by the highest bit that has just turned off: 16 and
+* 56 ns after bits 2 and 3 (codes 8, 24 and 16), which a run at slow_cold with the unshielded coil showed
+* settled to 0.01 and 0.03% (codes 7 to 8 and 15 to 16, schematic, in the design failures), 5 and 8 ns after
+* bits 0 and 1, scaled from bit 2 by their slice counts, and 4 ns after a code that only turns a bit on. The
+* oscillation starts from a kick that gives it about its final swing at once, and the first point is read
+* 100 ns later. The bias networks of the core and tail still pull the frequency down by 0.001 to 0.003% a
+* ns during the sweep, which adds to each step and so reads the steps high, not low: with every wait doubled
+* and the first point at 200 ns the largest step at slow_cold, unshielded, read 0.07% lower.
 .param pgs=1
-.param point=12n
-.param first=60n
 .param edge=200p
 .param vt=1.0
 .include ../spice/coil.spice
@@ -16,12 +24,12 @@ rvref_source vref_drive vref 1k
 vtune_source vtune_drive 0 {vt}
 rvtune_source vtune_drive vtune 1k
 
-* band code counts up one code a point, through kit buffers
-vband0 band0_drive 0 pulse(0 {vdd} {first + point} {edge} {edge} {point - edge} {2 * point})
-vband1 band1_drive 0 pulse(0 {vdd} {first + 2 * point} {edge} {edge} {2 * point - edge} {4 * point})
-vband2 band2_drive 0 pulse(0 {vdd} {first + 4 * point} {edge} {edge} {4 * point - edge} {8 * point})
-vband3 band3_drive 0 pulse(0 {vdd} {first + 8 * point} {edge} {edge} {8 * point - edge} {16 * point})
-vband4 band4_drive 0 pulse(0 {vdd} {first + 16 * point} {edge} {edge} {16 * point - edge} {32 * point})
+* band code through kit buffers, its steps written by the control section below
+vband0 band0_drive 0 pwl(0 0 1 0)
+vband1 band1_drive 0 pwl(0 0 1 0)
+vband2 band2_drive 0 pwl(0 0 1 0)
+vband3 band3_drive 0 pwl(0 0 1 0)
+vband4 band4_drive 0 pwl(0 0 1 0)
 rband0 band0_drive band0_pin 200
 rband1 band1_drive band1_pin 200
 rband2 band2_drive band2_pin 200
@@ -57,27 +65,85 @@ xabove_buf above_out above vdd 0 sg13g2_buf_1
 xload_p outp 0 cap_cmim w=3.65u l=3.65u
 xload_m outm 0 cap_cmim w=3.65u l=3.65u
 
-* start kick, the devices are silent in transient
-ikick p m pulse(0 20u 3n 100p 100p 1n 1)
+* start kick, the devices are silent in transient: 0.3 pC on about 0.5 pF of tank, near the final swing
+ikick p m pulse(0 300u 3n 100p 100p 1n 1)
 
 .control
 save p m
 let codes = 32
 let frequency = vector(2 * codes)
+let vdd_level = @vdd[dc]
 
-* one run at VTUNE 1.0 V, then one at 0.2 V; 8 periods from 6.5 ns into each point, after the
-* MSB switch nodes have moved
+* window of each code: it starts when the code is set and is read for 8 periods from window_start
+compose settle values 4e-9 5e-9 8e-9 16e-9 56e-9
+let window_start = vector(codes)
+let step_time = vector(codes)
+let window_start[0] = 100e-9
+let code = 1
+while code < codes
+  let step_time[code] = window_start[code - 1] + 5e-9
+  let ones = 0
+  let rest = code
+  while rest - 2 * floor(rest / 2) = 0
+    let ones = ones + 1
+    let rest = rest / 2
+  end
+  let window_start[code] = step_time[code] + 200e-12 + settle[ones]
+  let code = code + 1
+end
+let stop_time = window_start[codes - 1] + 5e-9
+
+* one piecewise-linear source a bit: the bit of each code, switched in 200 ps at step_time
+let bit = 0
+while bit < 5
+  let steps = vector(2 + 4 * (codes - 1))
+  let steps[0] = 0
+  let steps[1] = 0
+  let code = 1
+  while code < codes
+    let before = vdd_level * (floor((code - 1) / 2^bit) - 2 * floor((code - 1) / 2^(bit + 1)))
+    let after = vdd_level * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
+    let steps[4 * code - 2] = step_time[code]
+    let steps[4 * code - 1] = before
+    let steps[4 * code] = step_time[code] + 200e-12
+    let steps[4 * code + 1] = after
+    let code = code + 1
+  end
+  if bit = 0
+    let pwl0 = steps
+  end
+  if bit = 1
+    let pwl1 = steps
+  end
+  if bit = 2
+    let pwl2 = steps
+  end
+  if bit = 3
+    let pwl3 = steps
+  end
+  if bit = 4
+    let pwl4 = steps
+  end
+  let bit = bit + 1
+end
+
+* one run at VTUNE 1.0 V, then one at 0.2 V
 let run = 0
 while run < 2
   if run = 1
     alterparam vt = 0.2
     reset
   end
-  tran 10p 444n 0 10p
+  alter @vband0[pwl] = pwl0
+  alter @vband1[pwl] = pwl1
+  alter @vband2[pwl] = pwl2
+  alter @vband3[pwl] = pwl3
+  alter @vband4[pwl] = pwl4
+  tran 10p $&stop_time 0 10p
   let diff = v(p) - v(m)
   let code = 0
   while code < codes
-    let start = 60n + code * 12n + 6.5n
+    let start = window_start[code]
     let ta = -1
     let tb = -1
     meas tran ta when diff=0 rise=1 td=$&start

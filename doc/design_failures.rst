@@ -186,7 +186,8 @@ Simulation time under the RF model
 With the RF model on 28 devices of the tank the band run took 45 to 48 min of CPU (was 16 to 22), because the
 non-quasi-static model takes four to five times as many time points at full swing. With reltol 1e-3 it took
 16 min. The band figures moved by at most a sixth of their margins, the band step by more than a tenth, so the
-band bench keeps reltol 1e-4 and the others use 1e-3.
+band bench kept reltol 1e-4 and the others used 1e-3; later, for CI time, the band bench moved to 1e-3 as
+well (review row V5 in the design review).
 
 Band frequency against the time step
 ------------------------------------
@@ -333,7 +334,38 @@ Tried for the band bench and not adopted:
   moved every code from 0 to 15 down by 0.01 to 0.1% against 14 ns (the codes above 15 by less than 0.04%):
   the first half of the sweep is still settling slowly, probably the off slices' bottom plates, which the
   swing pumps and only the rhigh bias resistors restore. The band step is therefore not settled at 12, 14 or
-  18 ns (1.236, 1.159 and 1.097% at slow_cold, unshielded), and the bench keeps 12 ns until a method that
-  reads settled codes is found (see the band_step row of the pending list).
+  18 ns (1.236, 1.159 and 1.097% at slow_cold, unshielded); the method that replaced the 12 ns points is in
+  the next section.
 - Trapezoidal integration in the band deck: the frequencies rose by 0.1 to 0.3% against gear on the same
   9 ns deck, more than a tenth of the band edges' margins, so the band bench keeps gear.
+
+Band steps read before the bank had settled
+-------------------------------------------
+The band bench counted the code up in points of 12 ns from 60 ns after a weak start kick, and read each code
+from 6.5 ns after its step. It gave 1.236% for the step from 15 to 16 at slow_cold with the unshielded coil,
+over the 1.2% limit. Runs of the same schematic netlists (slow_cold, unshielded coil, VTUNE 1.0 V, one
+ngspice each, the codes held by kit buffers as in the bench) found two causes:
+
+- The oscillation had not started when the sweep began: with the 20 uA kick the swing was still 30 uV at
+  60 ns and reached its final size only at about 80 ns, so the first codes were read during start-up.
+  After that the bias networks of the core gates and of the tail's sense filter settle over some 300 ns
+  and pull the frequency down by 0.6% in all (code 15 held from the start: 2.3847 GHz at 100 ns,
+  2.3753 at 200, 2.3722 at 300 and 2.3708 at 480 ns).
+- A bit that turns off is slow: its switch nodes rise through one 150 kohm resistor shared by all of its
+  slices. Held codes 7, 8, 15 and 16 in turn (one run, 4-period windows every 1.6 ns): after 7 to 8 (bits 0
+  to 2 off) the frequency settled within 0.01% in about 17 ns, after 15 to 16 (bits 0 to 3 off) it was 0.19%
+  low 6.5 ns after the step, 0.06% low after 30 ns and 0.03% after 50 ns, and settled after about 80 ns.
+  A bit that turns on settles within 4 ns. With codes held from the start for 480 ns the step from 15 to
+  16 is 0.85% (2.3708 and 2.3508 GHz).
+
+The bench now starts the oscillation with a kick of 0.3 pC, near its final swing, reads the first code at
+100 ns, and waits after each step by the highest bit that has turned off: 56 ns for bit 3 (code 16), 16 ns
+for bit 2, 8 and 5 ns for bits 1 and 0, and 4 ns when a bit only turns on, each code read for 8 periods in
+5 ns. Each VTUNE run is 458 ns in place of 444 ns. Run once at each corner and coil on the schematic
+netlists of this revision (six runs sharing the machine with up to three others, 17 to 23 min of wall time
+each): largest steps of 0.898 and 0.854% at typ, 0.985 and 0.945% at slow_cold and 0.820 and 0.783% at
+fast_hot (unshielded and shielded), band edges within 0.2% of the old deck. The same deck with every wait
+doubled and the first code at 200 ns (slow_cold, unshielded, 34 min) gave 0.938% in place of 0.985%, and
+the codes read up to 0.5% (VTUNE 1.0 V) and 0.2% (0.2 V) lower near code 0, because the slow drift above
+still runs during the sweep. It adds to every step, so the bench reads the steps up to 0.07% high, on the
+safe side of the limit, and the top of the band, code 0 at 0.2 V, up to 0.2% high against 5% of margin.

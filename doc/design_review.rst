@@ -134,8 +134,11 @@ blocks ran extracted or as schematics.
      - moderate
      - The band bank's switch nodes settle in about 5 ns when a bit turns on and 100 to 140 ns when it turns
        off, so a band point taken 4.5 ns after a code change showed false steps at carries.
-     - Band points of 16 ns, measured from 6.5 ns after the change.
-     - Row band_step (CI).
+     - Each band point waits by the highest bit that has just turned off (56 ns after bit 3, 16 ns after
+       bit 2, 8 and 5 ns after bits 1 and 0, 4 ns after a bit that only turns on), after a start kick near
+       the final swing. Points of 16 and later 12 ns read from 6.5 ns after the change came first, and read
+       the step at code 16 0.25% high (1.236% against 0.985% at slow_cold, unshielded).
+     - Row band_step (CI, schematic with estimated wiring); the runs are in the design failures.
    * - V1
      - moderate
      - The seven leaf schematics held no wires: every device connected by net labels alone, so the pictures
@@ -178,7 +181,8 @@ blocks ran extracted or as schematics.
      - CI took 2408 s before any extraction: the band bench walked 77 points of 16 ns through the macro and
        its co-simulation, start-up ran 300 ns under noise stepped every 10 ps, and trim waited 250 ns for
        START.
-     - Band on the tank side through kit buffers, two runs of 32 points of 12 ns; start-up with noise stepped
+     - Band on the tank side through kit buffers, two runs of 32 points (12 ns then, now each as long as
+       its bank bits need, review row N3); start-up with noise stepped
        every 40 ps and a 20 ps time step; in trim, START at 22 ns, the swing read over 40 ns from 55 ns
        after DONE (800 ns in all) and trapezoidal integration in its deck. reltol 1e-3 in place of 1e-4.
      - CPU time of every bench and the CI wall time in the README. At typ with the shielded coil and the

@@ -66,3 +66,8 @@ the kit's model of one 10-finger device. The small-signal frequency at band 31 a
 (2.287 GHz unshielded) is within 0.6% of the 2.30 GHz limit on the band bottom, and the oscillation comes out
 about 0.6% above the small-signal figure at slow_cold, so the band bottom at fast_hot has no margin on this
 extraction. This is listed as pending.
+
+The band figures on the extraction above come from the earlier band deck, which read every code 6.5 ns after
+its step and so read the largest step before the bank's switch nodes had settled (on the schematic at
+slow_cold with the unshielded coil that deck gave 1.236% where the present one gives 0.985%, see the design
+failures). They have not been run again with the present deck.

@@ -69,10 +69,10 @@ small-signal sweep of the extracted tank side; on the schematic the shielded poi
 | tank Q at 2.44 GHz (model) | reported | 6.95 unsh., 9.38 PGS | | | `python3 -m model.tank` |
 | startup, 90% of final swing after EN, code 0 | at most 200 ns | 160.0 unsh., 61.0 PGS | 157.2 unsh., 95.3 PGS | 207.0 unsh. (unmet), 43.4 PGS | bench startup |
 | startup_loop_gain, code 0, band 31, VTUNE 1.0 V | at least 1.1 | 1.089 unsh. (unmet), 1.347 PGS | 1.170 unsh., 1.435 PGS | 1.046 unsh. (unmet), 1.304 PGS | bench loopgain |
-| band_bottom, lowest frequency | at most 2.30 GHz | 2.209 unsh., 2.212 PGS | 2.166 unsh., 2.167 PGS | 2.253 unsh., 2.258 PGS | bench band |
-| band_top, highest frequency | at least 2.60 GHz | 2.760 unsh., 2.747 PGS | 2.740 unsh., 2.720 PGS | 2.771 unsh., 2.755 PGS | bench band |
-| band_step, largest adjacent step | at most 1.2% | 1.102 unsh., 1.072 PGS | 1.236 unsh. (unmet), 1.172 PGS | 1.017 unsh., 0.957 PGS | bench band |
-| band_tuning, smallest tuning of a code | at least 2% | 3.318 unsh., 3.184 PGS | 3.102 unsh., 2.916 PGS | 3.468 unsh., 3.156 PGS | bench band |
+| band_bottom, lowest frequency | at most 2.30 GHz | 2.208 unsh., 2.212 PGS | 2.166 unsh., 2.167 PGS | 2.253 unsh., 2.258 PGS | bench band |
+| band_top, highest frequency | at least 2.60 GHz | 2.759 unsh., 2.744 PGS | 2.739 unsh., 2.715 PGS | 2.770 unsh., 2.754 PGS | bench band |
+| band_step, largest adjacent step | at most 1.2% | 0.898 unsh., 0.854 PGS | 0.985 unsh., 0.945 PGS | 0.820 unsh., 0.783 PGS | bench band |
+| band_tuning, smallest tuning of a code | at least 2% | 3.329 unsh., 3.184 PGS | 3.107 unsh., 2.914 PGS | 3.465 unsh., 3.156 PGS | bench band |
 | function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 395.9 mV unsh. (code 8), 1.61 mW; 406.5 mV PGS (code 1), 1.45 mW | 401.8 mV unsh. (code 8); 406.4 mV PGS (code 1) | 390.0 mV unsh. (code 9); 398.3 mV PGS (code 1) | bench trim |
 | dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 69.7, 73.0 | 61.2, 70.7 | 66.4, 66.7 | bench dac_loop |
 | bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 256.5 | 579.8 | 169.5 | bench bias_startup |

@@ -288,6 +288,39 @@ TAPR, which itself sits behind the divider's resistance of about 15 kohm), so th
 detector's own charge reach them and leave with time constants of 20 to 70 ns. Next: a stiffer divider and
 a smaller replica gate resistor, with the trip bench and the trim runs repeated at every corner.
 
+Probes of the same bench at typ and slow_cold (schematic netlists of this revision, the peak differential
+swing and the 2 ns averages of DET, REP, TAPD, TAPR, the tail node and the tail DAC's filtered sense node
+TAILF every 25 ns) split the residual by corner:
+
+- At typ the tank's swing is settled at the decision (670.2 mV against 670.1 mV 225 ns later). DET is 3.0
+  mV high: 1.3 mV of it is TAPD, which the detector gates' charge lifts by up to 12 mV through R1 and R2
+  after the step, and 1.7 mV is DET less TAPD itself, which decays with about 33 ns, the gate bias resistor
+  (30 kohm) on the coupling capacitor and the followers' gates. REP is 1.3 mV high behind TAPR (0.9 mV).
+- At slow_cold the swing is still drifting down at the decision (647.9 mV, 645.5 mV 225 ns later) while
+  TAILF settles with about 130 ns: the tail DAC's drain-voltage sense filter (rhigh of 107 kohm nominal on
+  600 fF) and the tail node settle together, so DET is 1.15 mV high and REP 0.53 mV low.
+
+Attempts on copies of the schematic netlists, run once each with the decision bench (shielded coil):
+
+- Second attempt, not adopted: the detector gate resistors R1 and R2 halved to 15 kohm: 0.526 mV at typ and
+  1.30 mV at slow_cold. With the replica's gate resistor R3 halved as well: 0.709 mV at typ, worse, because
+  REP then follows TAPR's bump sooner. R1 and R2 at 12 kohm alone: 0.306 mV at typ. The lower resistors load
+  the tank: the code-0 loop gain at fast_hot with the unshielded coil fell from 1.046 to 1.036 with 15
+  kohm (loopgain), on a row that is already short of 1.1.
+- Third attempt, not adopted: R1 and R2 at 12 kohm and the tail sense filter four times faster (rhigh 9 um
+  in place of 36 um): 0.583 mV at slow_cold, but 0.939 mV at typ, where the faster sense moves the tail
+  with the step. The bus loop kept 61 to 75 degrees of phase margin (dac_loop at the three corners, codes 0
+  and 31).
+
+No variant meets 0.5 mV at both corners, and each costs loop gain on the unmet start-up rows, so the circuit
+is unchanged and the row stays on the pending list. The probe shows how late a decision would meet it on the
+present circuit: at typ DET less REP is 0.63 mV from its settled value 135 ns after the step and 0.19 mV
+after 160 ns; at slow_cold 1.10, 0.77, 0.55 and 0.40 mV after 135, 160, 185 and 210 ns. A later decision
+is what the probes support: a settle count of 9 clocks in place of 5 (decision 212.5 ns after the code
+change) would meet it at both corners on the present circuit, but moves DONE by 20 clocks and lengthens
+every trim run by 500 ns; the faster tail sense filter would shorten what slow_cold needs. Neither is
+built.
+
 CI near its limit
 -----------------
 The CI run of commit 8b0fd32 took 6077 s on 8 cores. The whole-circuit trim bench was the cause: each of its

@@ -79,7 +79,9 @@ blocks ran extracted or as schematics.
        shielded coil at the trim bench's band point, and DET less REP over the 2 ns before the decision (112.5 ns
        later) is held against its value 200 ns later. On the extraction (signoff sim, this revision) it is
        1.82, 1.50 and 0.27 mV off at typ, slow_cold and fast_hot, against 0.5 mV, after a step of 67 to 70 mV:
-       the fault is not closed, and the row stands as unmet in the pending list.
+       the fault is not closed, and the row stands as unmet in the pending list. Three attempts (hold
+       capacitors, detector gate resistors, tail sense filter) and the probes that split the residual by
+       corner are in the design failures.
    * - R8
      - moderate
      - The CPU table of the plan was too small for band points of 13 ns and a 300 ns start-up.

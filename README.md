@@ -94,8 +94,8 @@ Drawn blocks, extracted, in their analog configurations:
 
 Trip amplitude of the detector and comparator over 20 fixed mismatch seeds (bench trip, shielded coil,
 2.60 GHz, schematic, run once with `signoff sim ... trip --samples 20`): 404.8 to 415.2 mV (mean 410.3,
-standard deviation 3.8) at typ, 399.6 to 410.0 mV (406.4, 3.7) at slow_cold, and 405.6 to 420.8 mV (414.0,
-4.0) at fast_hot, where 15 of the 20 draws ran before the run was stopped for CI time. The bench resolves the
+standard deviation 3.8) at typ, 399.6 to 410.0 mV (406.4, 3.7) at slow_cold, and 405.5 to 420.9 mV (413.9,
+4.5) at fast_hot (all 20 draws; an earlier run there was stopped after 15). The bench resolves the
 trip only to the 5 mV step of its ramp between decisions, which is part of the spread.
 
 ## Verification

@@ -58,9 +58,9 @@ rectification drop over temperature, so the threshold is set by VREF and one res
 ## Results
 
 The rows of `signoff/rictanktrim.toml` run on the schematics with the estimated tank wiring (see Layout), in
-the CI run of this revision on a clean clone (the project's own rows startup_loop_gain and decision_settling
-included). The drawn blocks' own rows run on their extraction in their
-analog configurations. unsh. is the unshielded coil (pgs 0), PGS the patterned ground shield coil (pgs 1).
+the CI run of commit 9fb0981 on a clean clone (the project's own rows startup_loop_gain and
+decision_settling included). The drawn blocks' own rows run on their extraction in their analog
+configurations. unsh. is the unshielded coil (pgs 0), PGS the patterned ground shield coil (pgs 1).
 The trim runs set the band near 2.30 GHz on the unshielded coil and 2.60 GHz on the shielded one, from a
 small-signal sweep of the extracted tank side; on the schematic the shielded point sits about 1% higher.
 
@@ -111,7 +111,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 | `make rules` | the project's own LU.b and wide-line spacing measure on every GDS |
 | `make crossings` | block benches at the crossings of the ranges, outside CI (record in `doc/crossings.rst`) |
 | `make extracted-rows` | the rows of the models configuration on the extraction of the drawn blocks, outside CI (record in `doc/extracted.rst`) |
-| `make run` | the whole-circuit trim at typical with the shielded coil, 28 min in this revision's CI run beside seven other runs; prints the chosen code, swing and power |
+| `make run` | the whole-circuit trim at typical with the shielded coil, 27 min in the CI run of commit 9fb0981 beside seven other runs; prints the chosen code, swing and power |
 | `make test` | the project's own tests: coil model, directed sequencer testbench, rule measure and bus-loop phase margin |
 | `bash .ci/run` | build, tests, `signoff run` on every configuration in `signoff/`, and the pending list |
 
@@ -119,24 +119,25 @@ Tools used from the machine: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLa
 SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`. The first build installs pytest and
 the klayout module into `build/venv`.
 
-| Bench | Deck | Runs | Wall time per run in the CI run of this revision |
+| Bench | Deck | Runs | Wall time per run in the CI run of commit 9fb0981 |
 |---|---|---|---|
-| trim | bench/trim.spice | 6 (3 corners, 2 coils) | 20 to 23 min at fast_hot, 24 to 28 at typ, 27 to 33 at slow_cold |
-| band | bench/band.spice | 6 | 15 to 21 min |
-| decision | bench/decision.spice | 3 (shielded coil) | 12 to 13 min |
-| startup | bench/startup.spice | 6 | 3 to 5 min |
+| trim | bench/trim.spice | 6 (3 corners, 2 coils) | 19 to 21 min at fast_hot, 23 to 27 at typ, 25 to 31 at slow_cold |
+| band | bench/band.spice | 6 | 19 to 24 min |
+| decision | bench/decision.spice | 3 (shielded coil) | 12 min |
+| startup | bench/startup.spice | 6 | 4 to 6 min |
 | dac_loop, loopgain, bias_startup | | 6, 6, 3 | under 1 min |
 
 Each run is one single-threaded ngspice process, with up to eight sharing the 8 cores, so the wall time of a
-run is close to its CPU time; the times are read from the run folders' file times. The CI run of this
-revision's code on a clean clone with an empty HOME took 3238 s, 54 minutes, against the 30 minutes aimed at
-and inside CI's limit of 120; the models configuration took 3156 s of it. The trim runs for the unshielded
-and shielded coil at slow_cold and fast_hot start only when the band runs free their cores, about 15 to 20
-minutes in (the rows' order), and the slow_cold run with the shielded coil ends last. The trim deck was
-shortened and moved to trapezoidal integration in this revision (runs in `doc/design_failures.rst`); the CI
-run of commit 8b0fd32 took 6077 s, and the remote CI of the last landing passed in 5753 s. Every
-configuration but the models one passed; every miss of the models configuration, and the planted
-base-current fault, whose row already fails without it, are on the pending list.
+run is close to its CPU time; the times are read from the run folders' file times. The CI run of commit
+9fb0981 on a clean clone with an empty HOME took 3422 s, 57 minutes, against the 30 minutes aimed at and
+inside CI's limit of 120; the models configuration took 3334 s of it. The trim runs for the unshielded and
+shielded coil at slow_cold and fast_hot start only when the band runs free their cores, about 20 minutes in
+(the rows' order), and the slow_cold run with the shielded coil ends last. The band deck of this revision
+waits after each code step until the bank has settled (runs in `doc/design_failures.rst`), 458 ns a VTUNE
+in place of 444 ns; the CI run of commit 9d956ef, with the earlier band deck, took 3238 s, that of commit
+8b0fd32 6077 s, and the remote CI of the last landing passed in 5753 s. Every configuration but the models
+one passed; every miss of the models configuration, and the planted base-current fault, whose row already
+fails without it, are on the pending list.
 
 ## Layout
 

@@ -402,3 +402,8 @@ doubled and the first code at 200 ns (slow_cold, unshielded, 34 min) gave 0.938%
 the codes read up to 0.5% (VTUNE 1.0 V) and 0.2% (0.2 V) lower near code 0, because the slow drift above
 still runs during the sweep. It adds to every step, so the bench reads the steps up to 0.07% high, on the
 safe side of the limit, and the top of the band, code 0 at 0.2 V, up to 0.2% high against 5% of margin.
+
+The same deck on the extraction (``extracted/rictanktrim.toml``) is not settled: its steps alternate around
+every code that turns a bit off, because the drawn wiring of each bit's switch nodes adds capacitance behind
+the bias resistors, and its largest steps read 1.22 to 1.29% (``doc/extracted.rst``). The waits have to be
+measured on the extraction; not done yet.

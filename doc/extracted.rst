@@ -7,7 +7,7 @@ on the extraction (``extracted/rictanktrim.toml``): signoff's extraction of the 
 band bank, with the fingers of each transistor joined into the schematic's multi-finger device by
 ``layout/merge_fingers.py`` (``make extracted``), and 30 fF a side for the wiring between the blocks
 (``spice/tank_wiring_extracted.spice``). Its runs take 1.5 to 2 times the CPU of the schematic's (a band run
-about 30 min against 19 to 24 in CI, a decision run 23 to 29 against 11 to 13), so the whole of it does not
+32 to 56 min against 19 to 24 in CI, a decision run 23 to 29 against 11 to 13), so the whole of it does not
 fit CI's time.
 
 The whole of ``make extracted-rows`` has not been run yet. The figures below come from single benches of this
@@ -49,9 +49,14 @@ estimate); the trim bench and the points not listed were not run on the extracti
      - 181.7 ns (final swing 90.6 mV)
    * - band, unsh.: bottom, top, largest step, smallest tuning
      - 2.30 GHz, 2.60 GHz, 1.2%, 2%
-     - 2.246 GHz, 2.777 GHz, 1.265% (unmet), 3.165%
-     - 2.206 GHz, 2.762 GHz, 1.322% (unmet), 2.941%
-     - not finished
+     - 2.245 GHz, 2.776 GHz, 1.219% (unmet), 3.168%
+     - 2.206 GHz, 2.762 GHz, 1.289% (unmet), 2.944%
+     - 2.294 GHz, 2.785 GHz, 1.129%, 3.095%
+   * - band, PGS: bottom, top, largest step, smallest tuning
+     - 2.30 GHz, 2.60 GHz, 1.2%, 2%
+     - 2.248 GHz, 2.765 GHz, 1.169%, 3.055%
+     - 2.205 GHz, 2.740 GHz, 1.218% (unmet), 2.794%
+     - 2.293 GHz, 2.772 GHz, 1.075%, 3.057%
    * - decision, decision_settling (PGS)
      - at most 0.5 mV
      - 1.82 mV (unmet)
@@ -67,7 +72,16 @@ the kit's model of one 10-finger device. The small-signal frequency at band 31 a
 about 0.6% above the small-signal figure at slow_cold, so the band bottom at fast_hot has no margin on this
 extraction. This is listed as pending.
 
-The band figures on the extraction above come from the earlier band deck, which read every code 6.5 ns after
-its step and so read the largest step before the bank's switch nodes had settled (on the schematic at
-slow_cold with the unshielded coil that deck gave 1.236% where the present one gives 0.985%, see the design
-failures). They have not been run again with the present deck.
+The band figures on the extraction come from the present band deck (commit da77967, ``signoff sim
+extracted/rictanktrim.toml band``, six runs at once, 32 to 56 min each; the earlier deck gave 1.265 and 1.322%
+at typ and slow_cold with the unshielded coil). They are not settled: the steps alternate around every code
+whose step turns a bit off, for instance 0.99% from code 1 to 2 and 0.49% from 2 to 3, 1.17% from 3 to 4 and
+0.68% from 4 to 5, 1.29% from 7 to 8 and 0.65% from 8 to 9 at slow_cold (unshielded, VTUNE 0.2 V), where
+binary weights would make the two steps of each pair about equal (bit 1 less bit 0, then bit 0; bit 2 less
+bits 1 and 0, then bit 0). The code read just after a bit turns
+off is still low, as on the schematic before the bench waited for the bank: the drawn wiring of each bit's
+switch nodes to its drivers at the end of the array adds capacitance behind the 150 kohm bias resistors, so
+the waits that settle the schematic are short on the extraction. The largest step on the extraction is
+therefore smaller than these figures but not known yet; the waits must be measured on the extraction before
+the band_step row can be judged there (pending list, band_step_extracted). The band bottom at fast_hot,
+2.294 GHz with the unshielded coil and 2.293 GHz with the shielded one, is 0.3% below its 2.30 GHz limit.

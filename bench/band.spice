@@ -74,7 +74,8 @@ let codes = 32
 let frequency = vector(2 * codes)
 let vdd_level = @vdd[dc]
 
-* window of each code: it starts when the code is set and is read for 8 periods from window_start
+* window of each code: it starts when the code is set and is read for 8 periods from window_start; the
+* trailing zeros of a code count the bits that its step turns off, and pick its wait
 compose settle values 4e-9 5e-9 8e-9 16e-9 56e-9
 let window_start = vector(codes)
 let step_time = vector(codes)
@@ -82,13 +83,13 @@ let window_start[0] = 100e-9
 let code = 1
 while code < codes
   let step_time[code] = window_start[code - 1] + 5e-9
-  let ones = 0
+  let turned_off = 0
   let rest = code
   while rest - 2 * floor(rest / 2) = 0
-    let ones = ones + 1
+    let turned_off = turned_off + 1
     let rest = rest / 2
   end
-  let window_start[code] = step_time[code] + 200e-12 + settle[ones]
+  let window_start[code] = step_time[code] + 200e-12 + settle[turned_off]
   let code = code + 1
 end
 let stop_time = window_start[codes - 1] + 5e-9

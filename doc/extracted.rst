@@ -78,8 +78,8 @@ at typ and slow_cold with the unshielded coil). They are not settled: the steps 
 whose step turns a bit off, for instance 0.99% from code 1 to 2 and 0.49% from 2 to 3, 1.17% from 3 to 4 and
 0.68% from 4 to 5, 1.29% from 7 to 8 and 0.65% from 8 to 9 at slow_cold (unshielded, VTUNE 0.2 V), where
 binary weights would make the two steps of each pair about equal (bit 1 less bit 0, then bit 0; bit 2 less
-bits 1 and 0, then bit 0). The code read just after a bit turns
-off is still low, as on the schematic before the bench waited for the bank: the drawn wiring of each bit's
+bits 1 and 0, then bit 0). The code read just after a bit turns off is still low, as on the schematic
+before the bench waited for the bank: the drawn wiring of each bit's
 switch nodes to its drivers at the end of the array adds capacitance behind the 150 kohm bias resistors, so
 the waits that settle the schematic are short on the extraction. The largest step on the extraction is
 therefore smaller than these figures but not known yet; the waits must be measured on the extraction before

@@ -1,6 +1,8 @@
 rictanktrim start-up from tank noise at tail code 0, band code 31, VTUNE 1.0 V
 .param pgs=1
 .param noise_sigma=0
+.param noise_step=100p
+.csparam noise_step={noise_step}
 .include ../spice/coil.spice
 .include ../spice/vco.spice
 
@@ -44,29 +46,61 @@ xabove_buf above_out above vdd 0 sg13g2_buf_1
 xload_p outp 0 cap_cmim w=3.65u l=3.65u
 xload_m outm 0 cap_cmim w=3.65u l=3.65u
 
-* tank noise, the devices are silent in transient
-inoise p m dc 0 ac 1 trrandom(2 40p 0 {noise_sigma} 0)
+* Tank noise, because the devices are silent in transient. Each value is held for noise_step, which gives a
+* density of 2 sigma^2 noise_step sinc^2(f noise_step); sigma is raised by the sinc at the carrier so that the
+* density there equals the core's.
+inoise p m dc 0 ac 1 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+
+* Trapezoidal integration, as in the trim deck: it leaves the oscillation undamped and takes about half the
+* time points of gear on the varactor's non-quasi-static model.
+.option method=trap
 
 .control
 * equivalent noise current across the tank near the carrier, from the core's operating point
 noise v(p,m) inoise lin 21 2.2g 2.7g
 setplot noise1
 let density = mean(inoise_spectrum)
-let sigma = density / sqrt(2 * 40p)
+let carrier = pi * 2.45e9 * noise_step
+let sigma = density / sqrt(2 * noise_step) * carrier / sin(carrier)
 alterparam noise_sigma = $&sigma
 reset
 
 save p m
 tran 20p 300n 0 20p
 let diff = v(p) - v(m)
-meas tran final_peak max diff from=250n to=300n
-let threshold = 0.9 * final_peak
-meas tran t90 when diff=$&threshold rise=1
-let t90_ns = (t90 - 10.1n) * 1e9
-let swing_mv = final_peak * 1e3
+
+* swing right after enable, then the envelope over the two last windows
+meas tran early_peak max diff from=12n to=22n
+meas tran late_peak max diff from=250n to=275n
+meas tran final_peak max diff from=275n to=300n
+meas tran final_trough min diff from=275n to=300n
+
+* ten periods of the final oscillation
+let first_rise = -1
+let last_rise = -1
+meas tran first_rise when diff=0 rise=1 from=275n
+meas tran last_rise when diff=0 rise=11 from=275n
+let f_ghz = 0
+if last_rise > first_rise
+  let f_ghz = 10 / (last_rise - first_rise) / 1e9
+end
+
+* A start has grown to 30 times the noise swing after enable, holds its envelope within 5% and runs in the
+* band. Anything else is a failed start, and no time is printed for it.
+let growth = final_peak / early_peak
+let drift = abs(final_peak / late_peak - 1)
+let swing_mv = 1e3 * (final_peak - final_trough) / 2
 let density_pa = mean(noise1.inoise_spectrum) * 1e12
 echo "noise_density_pa = $&density_pa"
-echo "t90_ns = $&t90_ns"
-echo "swing_mv = $&swing_mv"
+if growth > 30 and drift < 0.05 and f_ghz > 1.8 and f_ghz < 3.2
+  let threshold = 0.9 * final_peak
+  meas tran t90 when diff=$&threshold rise=1
+  let t90_ns = (t90 - 10.1n) * 1e9
+  echo "t90_ns = $&t90_ns"
+  echo "swing_mv = $&swing_mv"
+  echo "f_ghz = $&f_ghz"
+else
+  echo "failed start: swing $&swing_mv mV, growth $&growth, envelope drift $&drift, $&f_ghz GHz"
+end
 .endc
 .end

@@ -68,6 +68,10 @@ xload_m outm 0 cap_cmim w=3.65u l=3.65u
 * start kick, the devices are silent in transient: 0.3 pC on about 0.5 pF of tank, near the final swing
 ikick p m pulse(0 300u 3n 100p 100p 1n 1)
 
+* Trapezoidal integration, as in the trim deck: it leaves the oscillation undamped and takes about half the
+* time points of gear on the varactor's non-quasi-static model.
+.option method=trap
+
 .control
 save p m
 let codes = 32

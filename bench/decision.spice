@@ -65,6 +65,10 @@ xload_m outm 0 cap_cmim w=3.65u l=3.65u
 * start kick, the devices are silent in transient
 ikick p m pulse(0 20u 3n 100p 100p 1n 1)
 
+* Trapezoidal integration, as in the trim deck: it leaves the oscillation undamped and takes about half the
+* time points of gear on the varactor's non-quasi-static model.
+.option method=trap
+
 .control
 save p m xdut.xload.det xdut.xload.rep
 tran 10p 495n 0 10p

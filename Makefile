@@ -13,13 +13,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/rictanktrim.toml
 RUN_MINUTES := 25
 
-.PHONY: all netlists layout extracted rules cosim run test signoff crossings extracted-rows clean
+.PHONY: all netlists layout extracted rules cosim run test signoff crossings clean
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 .DELETE_ON_ERROR:
 
-all: netlists layout cosim
+all: netlists layout extracted cosim
 
 netlists: $(NETLISTS)
 
@@ -75,11 +75,6 @@ signoff: all
 # JOBS=2 limits the simulations that signoff runs at once
 crossings: all
 	signoff run $(if $(JOBS),-j $(JOBS)) crossings/crossings.toml --out build/signoff/crossings
-
-# the rows of the models configuration on the extraction of the drawn blocks, outside CI for its CPU time
-# (record in doc/extracted.rst); JOBS limits the simulations that signoff runs at once
-extracted-rows: all extracted
-	signoff run $(if $(JOBS),-j $(JOBS)) extracted/rictanktrim.toml --out build/signoff/extracted
 
 clean:
 	rm -rf build

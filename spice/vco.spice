@@ -13,9 +13,7 @@ xdac TAIL IBN IREF VBN EN T0 T1 T2 T3 T4 VDD VSS tail_dac
 xvaractor P M VTUNE VSS varactor
 xbank P M B0 B1 B2 B3 B4 VDD VSS band_bank
 
-* estimated tank wiring, defined by the configuration: 90 fF a side on the schematics
-* (spice/tank_wiring_schematic.spice), 30 fF between the blocks on their extraction
-* (spice/tank_wiring_extracted.spice)
+* estimated wiring between the drawn blocks, defined by the configuration (spice/tank_wiring_extracted.spice)
 xwire P M VSS tank_wiring
 
 * amplitude sensing

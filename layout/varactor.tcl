@@ -16,6 +16,7 @@ set pitch 1.7
 set ring_y 3.09
 set half_w [expr {[size $varactor w] / 2.0}]
 set gate_y [expr {$half_w + 0.25}]
+set via_pitch 0.41
 set array_x 14.0
 set array_half [expr {($count - 1) * $pitch / 2.0}]
 set ring_edge [expr {$array_half + $pitch / 2.0}]
@@ -34,13 +35,13 @@ set tune_y [expr {-$head - 2.5}]
 foreach side {-1 1} tag {P M} {
     set center [expr {$side * $array_x}]
 
-    # gates
+    # gates, two via2 at each gate end
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {$center + ($i - ($count - 1) / 2.0) * $pitch}]
         place var$tag$i sg13_lv_pmos $x 0 [list w [size $varactor w] l [size $varactor l] nf 1 guard 1]
         foreach sign {1 -1} {
-            rect metal2 [expr {$x - 0.2}] [expr {$sign * ($half_w + 0.075)}] [expr {$x + 0.2}] [expr {$sign * ($half_w + 0.5)}]
-            cut via2 $x [expr {$sign * $gate_y}]
+            rect metal2 [expr {$x - 0.2}] [expr {$sign * ($half_w + 0.075)}] [expr {$x + 0.2}] [expr {$sign * ($gate_y + $via_pitch + 0.25)}]
+            rect via2 [expr {$x - 0.1}] [expr {$sign * ($gate_y - 0.1)}] [expr {$x + 0.1}] [expr {$sign * ($gate_y + $via_pitch + 0.1)}]
         }
     }
 
@@ -54,19 +55,22 @@ foreach side {-1 1} tag {P M} {
 
     # gate rails above and below, joined outside the rings
     set outer [expr {$center + $side * ($ring_edge + 0.8)}]
+    set rail_inner [expr {$center - $side * ($array_half + 0.3)}]
     foreach sign {1 -1} {
-        rect metal3 [expr {$center - $side * ($array_half + 0.3)}] [expr {$sign * $gate_y - 0.2}] $outer [expr {$sign * $gate_y + 0.2}]
+        rect metal3 $rail_inner [expr {$sign * $gate_y - $sign * 0.2}] $outer [expr {$sign * ($gate_y + $via_pitch + 0.2)}]
     }
-    rect metal3 [expr {$outer - 0.2}] [expr {-$gate_y - 0.2}] [expr {$outer + 0.2}] [expr {$gate_y + 0.2}]
+    rect metal3 [expr {$outer - 0.2}] [expr {-$gate_y - $via_pitch - 0.2}] [expr {$outer + 0.2}] [expr {$gate_y + $via_pitch + 0.2}]
 
-    # coupling capacitor above, its bottom plate on the gate rail
+    # coupling capacitor above, its bottom plate on the upper rail
+    # A metal4 sheet with two rows of via3 and via4 across the array carries the tank current, because a
+    # single cut is 9 ohm in series with the varactor.
     place c$tag cap_cmim $center $cap_y [list w [size $coupling w] l [size $coupling l]]
-    for {set i 0} {$i < $count} {incr i 2} {
-        set x [expr {$center + ($i - ($count - 1) / 2.0) * $pitch + $pitch / 2.0}]
-        cut via3 $x $gate_y
-        rect metal4 [expr {$x - 0.2}] [expr {$gate_y - 0.2}] [expr {$x + 0.2}] [expr {$cap_y - $cap_half + 1.0}]
-        cut via4 $x [expr {$cap_y - $cap_half + 0.7}]
-    }
+    set plate_bottom [expr {$cap_y - $cap_half}]
+    set sheet_left [expr {$center - $array_half - 0.3}]
+    set sheet_right [expr {$center + $array_half + 0.3}]
+    rect metal4 $sheet_left [expr {$gate_y - 0.2}] $sheet_right [expr {$plate_bottom + 1.0}]
+    rect via3 [expr {$sheet_left + 0.2}] [expr {$gate_y - 0.1}] [expr {$sheet_right - 0.2}] [expr {$gate_y + $via_pitch + 0.1}]
+    rect via4 [expr {$sheet_left + 0.2}] [expr {$plate_bottom + 0.1}] [expr {$sheet_right - 0.2}] [expr {$plate_bottom + $via_pitch + 0.3}]
 
     # tuning resistor: 100 um of rppd as five 20 um segments in series, gate end at the top inner head
     set rx [expr {$side * $res_x}]

@@ -35,14 +35,15 @@ set tune_y [expr {-$head - 2.5}]
 foreach side {-1 1} tag {P M} {
     set center [expr {$side * $array_x}]
 
-    # gates, two via2 at each gate end
+    # gates, two via2 at the upper end that carries the tank current
+    # The lower rail keeps a single row to add no more gate capacitance over the grounded ring.
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {$center + ($i - ($count - 1) / 2.0) * $pitch}]
         place var$tag$i sg13_lv_pmos $x 0 [list w [size $varactor w] l [size $varactor l] nf 1 guard 1]
-        foreach sign {1 -1} {
-            rect metal2 [expr {$x - 0.2}] [expr {$sign * ($half_w + 0.075)}] [expr {$x + 0.2}] [expr {$sign * ($gate_y + $via_pitch + 0.25)}]
-            rect via2 [expr {$x - 0.1}] [expr {$sign * ($gate_y - 0.1)}] [expr {$x + 0.1}] [expr {$sign * ($gate_y + $via_pitch + 0.1)}]
-        }
+        rect metal2 [expr {$x - 0.2}] [expr {$half_w + 0.075}] [expr {$x + 0.2}] [expr {$gate_y + $via_pitch + 0.25}]
+        rect via2 [expr {$x - 0.1}] [expr {$gate_y - 0.1}] [expr {$x + 0.1}] [expr {$gate_y + $via_pitch + 0.1}]
+        rect metal2 [expr {$x - 0.2}] [expr {-$half_w - 0.075}] [expr {$x + 0.2}] [expr {-$half_w - 0.5}]
+        cut via2 $x [expr {-$gate_y}]
     }
 
     # source, drain and well joined at mid height
@@ -56,10 +57,9 @@ foreach side {-1 1} tag {P M} {
     # gate rails above and below, joined outside the rings
     set outer [expr {$center + $side * ($ring_edge + 0.8)}]
     set rail_inner [expr {$center - $side * ($array_half + 0.3)}]
-    foreach sign {1 -1} {
-        rect metal3 $rail_inner [expr {$sign * $gate_y - $sign * 0.2}] $outer [expr {$sign * ($gate_y + $via_pitch + 0.2)}]
-    }
-    rect metal3 [expr {$outer - 0.2}] [expr {-$gate_y - $via_pitch - 0.2}] [expr {$outer + 0.2}] [expr {$gate_y + $via_pitch + 0.2}]
+    rect metal3 $rail_inner [expr {$gate_y - 0.2}] $outer [expr {$gate_y + $via_pitch + 0.2}]
+    rect metal3 $rail_inner [expr {-$gate_y - 0.2}] $outer [expr {-$gate_y + 0.2}]
+    rect metal3 [expr {$outer - 0.2}] [expr {-$gate_y - 0.2}] [expr {$outer + 0.2}] [expr {$gate_y + $via_pitch + 0.2}]
 
     # coupling capacitor above, its bottom plate on the upper rail
     # A metal4 sheet with two rows of via3 and via4 across the array carries the tank current, because a

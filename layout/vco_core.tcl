@@ -38,13 +38,14 @@ proc mos_unit {name device x y params {extra {}}} {
         half [expr {$nf * $pitch / 2.0 + 0.15}]]
 }
 
-# source strips drawn without metal2 get a via1 pad at the tap height
+# source strips drawn without metal2 get a pad of two via1 at the tap height
 proc source_pads {unit y} {
     set k 0
     foreach x [dict get $unit strips] {
         if {$k % 2 == 0} {
             rect metal2 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
-            cut via1 $x $y
+            cut via1 $x [expr {$y - 0.21}]
+            cut via1 $x [expr {$y + 0.21}]
         }
         incr k
     }
@@ -94,11 +95,9 @@ proc ring_tie {x y} {
     cut via2 $x $y
 }
 
-proc via_column {layer x y1 y2 {step 0.5}} {
-    for {set y $y1} {$y <= $y2 + 1e-6} {set y [expr {$y + $step}]} {
-        cut $layer [expr {$x - 0.22}] $y
-        cut $layer [expr {$x + 0.22}] $y
-    }
+# a via area; Magic's GDS output fills it with an array of cuts
+proc via_array {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
 # pair rows: dummy, A B B A, dummy; sources stay in metal1 to keep the drains' coupling low
@@ -113,6 +112,7 @@ set ring_x 11.05
 set ring_y 3.8
 set row_n 0.0
 set row_p 10.0
+set drain_rows {0.95 1.37 1.79 2.21}
 
 # pmos pair: P bus below, VDD in the middle, M bus above
 set pmos_units {}
@@ -127,16 +127,16 @@ foreach side {-1 1} index {0 1} {
 }
 tap_ring n [expr {-$ring_x}] [expr {$row_p - $ring_y}] $ring_x [expr {$row_p + $ring_y}]
 
-rect metal3 [expr {-$span}] [expr {$row_p - 2.92}] $span [expr {$row_p - 0.55}]
-rect metal3 -17.3 [expr {$row_p - 0.25}] [expr {$ring_x + 0.3}] [expr {$row_p + 0.25}]
-rect metal3 [expr {-$span}] [expr {$row_p + 0.55}] $span [expr {$row_p + 2.92}]
+rect metal3 [expr {-$span}] [expr {$row_p - 2.92}] $span [expr {$row_p - 0.75}]
+rect metal3 -17.3 [expr {$row_p - 0.45}] [expr {$ring_x + 0.3}] [expr {$row_p + 0.45}]
+rect metal3 [expr {-$span}] [expr {$row_p + 0.75}] $span [expr {$row_p + 2.92}]
 foreach unit_p $pmos_units kind $order {
     source_pads $unit_p $row_p
-    strip_vias $unit_p source $row_p
+    strip_vias $unit_p source [list [expr {$row_p - 0.21}] [expr {$row_p + 0.21}]]
     if {$kind eq "A"} {
-        strip_vias $unit_p drain [list [expr {$row_p - 0.8}] [expr {$row_p - 1.4}] [expr {$row_p - 2.0}]]
+        strip_vias $unit_p drain [lmap dy $drain_rows {expr {$row_p - $dy}}]
     } else {
-        strip_vias $unit_p drain [list [expr {$row_p + 0.8}] [expr {$row_p + 1.4}] [expr {$row_p + 2.0}]]
+        strip_vias $unit_p drain [lmap dy $drain_rows {expr {$row_p + $dy}}]
     }
     gate_vias $unit_p [dict get $pmos_gate_side $kind]
 }
@@ -157,36 +157,36 @@ foreach side {-1 1} index {0 1} {
 }
 tap_ring p [expr {-$ring_x}] [expr {$row_n - $ring_y}] $ring_x [expr {$row_n + $ring_y}]
 
-rect metal3 [expr {-$gate_x - 0.3}] [expr {$row_n + 2.53}] $span [expr {$row_n + 2.91}]
-rect metal3 [expr {-$span}] [expr {$row_n + 0.55}] $span [expr {$row_n + 2.2}]
-rect metal3 [expr {-$span}] [expr {$row_n - 0.25}] $span [expr {$row_n + 0.25}]
-rect metal3 [expr {-$span}] [expr {$row_n - 2.2}] $span [expr {$row_n - 0.55}]
-rect metal3 [expr {-$span}] [expr {$row_n - 2.91}] [expr {$gate_x + 0.3}] [expr {$row_n - 2.53}]
+rect metal3 [expr {-$gate_x - 0.3}] [expr {$row_n + 2.55}] $span [expr {$row_n + 3.33}]
+rect metal3 [expr {-$span}] [expr {$row_n + 0.75}] $span [expr {$row_n + 2.31}]
+rect metal3 [expr {-$span}] [expr {$row_n - 0.45}] $span [expr {$row_n + 0.45}]
+rect metal3 [expr {-$span}] [expr {$row_n - 2.31}] $span [expr {$row_n - 0.75}]
+rect metal3 [expr {-$span}] [expr {$row_n - 3.33}] [expr {$gate_x + 0.3}] [expr {$row_n - 2.55}]
 foreach unit_n $nmos_units kind $order {
     source_pads $unit_n $row_n
-    strip_vias $unit_n source $row_n
+    strip_vias $unit_n source [list [expr {$row_n - 0.21}] [expr {$row_n + 0.21}]]
     if {$kind eq "A"} {
-        strip_vias $unit_n drain [list [expr {$row_n + 0.8}] [expr {$row_n + 1.4}] [expr {$row_n + 2.0}]]
+        strip_vias $unit_n drain [lmap dy $drain_rows {expr {$row_n + $dy}}]
     } else {
-        strip_vias $unit_n drain [list [expr {$row_n - 0.8}] [expr {$row_n - 1.4}] [expr {$row_n - 2.0}]]
+        strip_vias $unit_n drain [lmap dy $drain_rows {expr {$row_n - $dy}}]
     }
     gate_vias $unit_n [dict get $nmos_gate_side $kind]
 }
 
 # drain straps in metal4, tank lines in metal5
-set line_p 4.4
-set line_m 6.6
+set line_p 4.5
+set line_m 6.7
 foreach x $unit_xs kind $order {
     if {$kind eq "A"} {
-        rect metal4 [expr {$x - 0.4}] [expr {$row_n + 0.6}] [expr {$x + 0.4}] [expr {$row_p - 0.6}]
-        via_column via3 $x [expr {$row_n + 0.8}] [expr {$row_n + 1.8}]
-        via_column via3 $x [expr {$row_p - 2.3}] [expr {$row_p - 0.8}]
-        cut via4 $x $line_p
+        rect metal4 [expr {$x - 0.8}] [expr {$row_n + 0.75}] [expr {$x + 0.8}] [expr {$row_p - 0.75}]
+        via_array via3 $x [expr {$row_n + 1.53}] 1.5 1.46
+        via_array via3 $x [expr {$row_p - 1.835}] 1.5 2.07
+        via_array via4 $x $line_p 1.5 1.5
     } else {
-        rect metal4 [expr {$x - 0.4}] [expr {$row_n - 2.1}] [expr {$x + 0.4}] [expr {$row_p + 2.8}]
-        via_column via3 $x [expr {$row_n - 1.8}] [expr {$row_n - 0.8}]
-        via_column via3 $x [expr {$row_p + 0.8}] [expr {$row_p + 2.3}]
-        cut via4 $x $line_m
+        rect metal4 [expr {$x - 0.8}] [expr {$row_n - 2.31}] [expr {$x + 0.8}] [expr {$row_p + 2.92}]
+        via_array via3 $x [expr {$row_n - 1.53}] 1.5 1.46
+        via_array via3 $x [expr {$row_p + 1.835}] 1.5 2.07
+        via_array via4 $x $line_m 1.5 1.5
     }
 }
 
@@ -198,8 +198,8 @@ set cap_params [list w [size $coupling w] l [size $coupling l] wmax 40 lmax 40]
 place c1 cap_cmim [expr {-$cap_x}] $cap_y $cap_params
 place c2 cap_cmim $cap_x $cap_y $cap_params
 set plate_edge [expr {$cap_x - $cap_half + 0.5}]
-rect metal5 [expr {-$plate_edge}] [expr {$line_m - 0.6}] [expr {[lindex $unit_xs 2] + 0.5}] [expr {$line_m + 0.6}]
-rect metal5 [expr {[lindex $unit_xs 0] - 0.5}] [expr {$line_p - 0.6}] $plate_edge [expr {$line_p + 0.6}]
+rect metal5 [expr {-$plate_edge}] [expr {$line_m - 0.8}] [expr {[lindex $unit_xs 2] + 0.8}] [expr {$line_m + 0.8}]
+rect metal5 [expr {[lindex $unit_xs 0] - 0.8}] [expr {$line_p - 0.8}] $plate_edge [expr {$line_p + 0.8}]
 
 # bias resistors: each 80 um rppd is drawn as five 16 um segments in series, which LVS merges
 set seg_l [size $bias_res l]
@@ -216,13 +216,15 @@ place r2 rppd $res_x $res_y [list w [size $bias_res w] l $seg_l nx $segments bar
 foreach side {-1 1} gate_y {2.72 -2.72} {
     set gx [expr {$side * $gate_x}]
 
-    # gate line up to the capacitor's top plate at y = 2.72
-    cut via3 $gx $gate_y
-    rect metal4 [expr {$gx - 0.35}] [expr {min($gate_y, 2.72) - 0.35}] [expr {$gx + 0.35}] [expr {max($gate_y, 2.72) + 0.35}]
-    rect metal5 [expr {$gx - 0.5}] 2.22 [expr {$gx + 0.5}] 3.22
-    cut via4 $gx 2.72
-    cut via5 $gx 2.72 0.62
-    rect metal6 [expr {$side * ($cap_x - $cap_half + 1.0)}] 1.82 [expr {$gx - $side * 0.9}] 3.62
+    # gate line up to the capacitor's top plate
+    set riser_y 2.5
+    rect metal3 [expr {$gx - 0.8}] [expr {$gate_y - 0.8}] [expr {$gx + 0.8}] [expr {$gate_y + 0.8}]
+    via_array via3 $gx $gate_y 1.5 1.5
+    rect metal4 [expr {$gx - 0.8}] [expr {min($gate_y, $riser_y) - 0.8}] [expr {$gx + 0.8}] [expr {max($gate_y, $riser_y) + 0.8}]
+    rect metal5 [expr {$gx - 0.8}] [expr {$riser_y - 0.83}] [expr {$gx + 0.8}] [expr {$riser_y + 0.83}]
+    via_array via4 $gx $riser_y 1.5 1.5
+    via_array via5 $gx $riser_y 1.46 1.46
+    rect metal6 [expr {$side * ($cap_x - $cap_half + 1.0)}] [expr {$riser_y - 1.05}] [expr {$gx - $side * 1.05}] [expr {$riser_y + 1.05}]
 
     # gate to the inner segment, under the capacitor in metal4
     set inner [expr {$side * ($res_x - ($segments - 1) * $seg_step / 2.0)}]

@@ -112,7 +112,7 @@ set ring_x 11.05
 set ring_y 3.8
 set row_n 0.0
 set row_p 10.0
-set drain_rows {0.95 1.37 1.79 2.21}
+set drain_rows {0.85 1.26 1.67 2.08}
 
 # pmos pair: P bus below, VDD in the middle, M bus above
 set pmos_units {}
@@ -157,11 +157,11 @@ foreach side {-1 1} index {0 1} {
 }
 tap_ring p [expr {-$ring_x}] [expr {$row_n - $ring_y}] $ring_x [expr {$row_n + $ring_y}]
 
-rect metal3 [expr {-$gate_x - 0.3}] [expr {$row_n + 2.55}] $span [expr {$row_n + 3.33}]
-rect metal3 [expr {-$span}] [expr {$row_n + 0.75}] $span [expr {$row_n + 2.31}]
+rect metal3 [expr {-$gate_x - 0.3}] [expr {$row_n + 2.53}] $span [expr {$row_n + 3.33}]
+rect metal3 [expr {-$span}] [expr {$row_n + 0.75}] $span [expr {$row_n + 2.2}]
 rect metal3 [expr {-$span}] [expr {$row_n - 0.45}] $span [expr {$row_n + 0.45}]
-rect metal3 [expr {-$span}] [expr {$row_n - 2.31}] $span [expr {$row_n - 0.75}]
-rect metal3 [expr {-$span}] [expr {$row_n - 3.33}] [expr {$gate_x + 0.3}] [expr {$row_n - 2.55}]
+rect metal3 [expr {-$span}] [expr {$row_n - 2.2}] $span [expr {$row_n - 0.75}]
+rect metal3 [expr {-$span}] [expr {$row_n - 3.33}] [expr {$gate_x + 0.3}] [expr {$row_n - 2.53}]
 foreach unit_n $nmos_units kind $order {
     source_pads $unit_n $row_n
     strip_vias $unit_n source [list [expr {$row_n - 0.21}] [expr {$row_n + 0.21}]]
@@ -179,12 +179,12 @@ set line_m 6.7
 foreach x $unit_xs kind $order {
     if {$kind eq "A"} {
         rect metal4 [expr {$x - 0.8}] [expr {$row_n + 0.75}] [expr {$x + 0.8}] [expr {$row_p - 0.75}]
-        via_array via3 $x [expr {$row_n + 1.53}] 1.5 1.46
+        via_array via3 $x [expr {$row_n + 1.475}] 1.5 1.35
         via_array via3 $x [expr {$row_p - 1.835}] 1.5 2.07
         via_array via4 $x $line_p 1.5 1.5
     } else {
-        rect metal4 [expr {$x - 0.8}] [expr {$row_n - 2.31}] [expr {$x + 0.8}] [expr {$row_p + 2.92}]
-        via_array via3 $x [expr {$row_n - 1.53}] 1.5 1.46
+        rect metal4 [expr {$x - 0.8}] [expr {$row_n - 2.2}] [expr {$x + 0.8}] [expr {$row_p + 2.92}]
+        via_array via3 $x [expr {$row_n - 1.475}] 1.5 1.35
         via_array via3 $x [expr {$row_p + 1.835}] 1.5 2.07
         via_array via4 $x $line_m 1.5 1.5
     }
@@ -216,7 +216,8 @@ place r2 rppd $res_x $res_y [list w [size $bias_res w] l $seg_l nx $segments bar
 foreach side {-1 1} gate_y {2.72 -2.72} {
     set gx [expr {$side * $gate_x}]
 
-    # gate line up to the capacitor's top plate
+    # gate line up to the capacitor's top plate; the riser is held at y = 2.5 so that its metal5 pad
+    # clears the P line where that line passes over the right-hand riser
     set riser_y 2.5
     rect metal3 [expr {$gx - 0.8}] [expr {$gate_y - 0.8}] [expr {$gx + 0.8}] [expr {$gate_y + 0.8}]
     via_array via3 $gx $gate_y 1.5 1.5

@@ -20,9 +20,11 @@ def joined_lines(text):
     return lines
 
 
-def break_loop(netlist, cell="tail_dac", gate="VC", source="BUS"):
-    """Return the netlist with the gate of every follower device on gate->source moved to a break node,
-    and a copy of those devices left on the gate as its load."""
+def break_loop(netlist, cell="tail_dac", inputs=("SB", "SA")):
+    """Return the netlist with the gates of the amplifier's input pair moved to break nodes, and a copy of
+    each pair device left on its input net as its load. The first input's break node takes the injected
+    signal and the second's is held. Both the bus loop and the TAIL sense path are then open, and the
+    Miller network from VC to DB stays whole in the forward path."""
     lines = joined_lines(netlist)
     start = next((i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.I)), None)
     if start is None:
@@ -30,38 +32,45 @@ def break_loop(netlist, cell="tail_dac", gate="VC", source="BUS"):
     end = next((i for i in range(start, len(lines)) if re.match(r"\.ends", lines[i], re.I)), None)
     if end is None:
         raise ValueError(f"subcircuit {cell} has no .ends")
+    ground = lines[start].split()[-1].lower()
 
-    broken = []
+    broken = {net: [] for net in inputs}
     for index in range(start + 1, end):
         fields = lines[index].split()
         if len(fields) < 6 or fields[0][0].upper() not in "XM" or fields[5].lower() not in MOS_MODELS:
             continue
-        drain, gate_net, source_net = (net.lower() for net in fields[1:4])
-        if gate_net == gate.lower() and source.lower() in (drain, source_net):
-            broken.append(index)
-    if not broken:
-        raise ValueError(f"no device in {cell} has its gate on {gate} and a terminal on {source}")
+        for net in inputs:
+            if fields[2].lower() == net.lower():
+                broken[net].append(index)
+    for net, found in broken.items():
+        if not found:
+            raise ValueError(f"no device in {cell} has its gate on {net}")
 
-    added = []
-    for index in broken:
-        fields = lines[index].split()
-        load = list(fields)
-        load[0] = fields[0] + "_load"
-        load[1] = f"{source}_copy" if fields[1].lower() == source.lower() else fields[1]
-        load[3] = f"{source}_copy" if fields[3].lower() == source.lower() else fields[3]
-        fields[2] = f"{gate}_break"
-        lines[index] = " ".join(fields)
-        added.append(" ".join(load))
+    added, copied = [], {}
+    for net, found in broken.items():
+        for index in found:
+            fields = lines[index].split()
+            load = list(fields)
+            load[0] = fields[0] + "_load"
+            for position in (1, 3, 4):
+                if fields[position].lower() != ground:
+                    load[position] = copied.setdefault(fields[position].lower(), f"{fields[position]}_copy")
+            fields[2] = f"{net}_break"
+            lines[index] = " ".join(fields)
+            added.append(" ".join(load))
 
-    # DC through the inductor, AC from the source through the capacitor
+    # DC through the inductors, AC into the first input and the second held
+    first, second = inputs
     added += [
-        f"lbreak {gate} {gate}_break 1e6",
-        f"cinject {gate}_break inject 1",
+        f"lbreak1 {first} {first}_break 1e6",
+        f"lbreak2 {second} {second}_break 1e6",
+        f"cinject {first}_break inject 1",
+        f"chold {second}_break 0 1",
         "vinject inject 0 dc 0 ac 1",
-        f"ecopy {source}_copy 0 {source} 0 1",
     ]
+    added += [f"ecopy{index} {copy} 0 {name} 0 1" for index, (name, copy) in enumerate(sorted(copied.items()), 1)]
     lines[end:end] = added
-    return "\n".join(lines) + "\n", len(broken)
+    return "\n".join(lines) + "\n", sum(len(found) for found in broken.values())
 
 
 def phase_margin(frequency, loop):
@@ -99,7 +108,7 @@ def deck(header, netlist, tail_code):
     bits = [(tail_code >> bit) & 1 for bit in range(5)]
     drives = "\n".join(f"vt{bit} t{bit}_drive 0 {{{value} * vdd}}\nrt{bit} t{bit}_drive t{bit} 200"
                        for bit, value in enumerate(bits))
-    return f"""tail DAC bus loop, broken at the follower gate
+    return f"""tail DAC bus loop, broken at the amplifier input pair
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/coil.spice
@@ -129,7 +138,7 @@ xload_m outm 0 cap_cmim w=3.65u l=3.65u
 .control
 option num_threads=1
 ac dec 40 1k 10g
-let loop = -v(xdut.xdac.vc) / v(xdut.xdac.vc_break)
+let loop = -(v(xdut.xdac.sb) - v(xdut.xdac.sa)) / (v(xdut.xdac.sb_break) - v(xdut.xdac.sa_break))
 wrdata loop.txt real(loop) imag(loop)
 .endc
 .end
@@ -168,7 +177,7 @@ def main():
 
     frequency, loop = read_loop(work / "loop.txt")
     margin, unity = phase_margin(frequency, loop)
-    print(f"follower_devices = {devices}")
+    print(f"pair_devices = {devices}")
     print(f"dc_gain_db = {20 * math.log10(abs(loop[0])):.2f}")
     print(f"unity_mhz = {unity / 1e6:.3f}")
     print(f"phase_margin_deg = {margin:.2f}")

@@ -11,7 +11,7 @@ set wide_nets {TAIL VSS VDD BUS}
 set ports {TAIL IBN IREF VBN EN B0 B1 B2 B3 B4 VDD VSS}
 
 # every array row gets this channel height, so that the rows keep one pitch
-set array_channel 11.5
+set array_channel 9.2
 
 cellname rename (UNNAMED) tail_dac
 load tail_dac
@@ -165,58 +165,47 @@ proc mim {name size nets x y} {
 # common-centroid unit array, as groups with drain, gate and unit count
 set groups [list \
     [list base TAIL GB $base_units] \
-    {bit4 TAIL G4 16} {bit3 TAIL G3 8} {bit2 TAIL G2 4} {bit1 TAIL G1 2} {bit0 TAIL G0 1} \
-    {replica BUS IREF 4} {copy D1 IREF 1} {sense DB BUS 1} {reference IREF IREF 1}]
-set side 7
-set middle [expr {($side - 1) / 2}]
-set dummy {VSS VSS VSS}
+    {bit4 TAIL G4 16} {bit3 TAIL G3 8} {bit2 TAIL G2 4} {bit1 TAIL G1 2} \
+    {replica BUS IREF 4}]
+set columns 8
+set array_rows 6
 
-# slot pairs mirrored through the centre, nearest first
+# the four single units take the middle four slots, the sensed and reference units on one diagonal
+set centre_x [expr {($columns - 1) / 2.0}]
+set centre_y [expr {($array_rows - 1) / 2.0}]
+set left [expr {$columns / 2 - 1}]
+set low [expr {$array_rows / 2 - 1}]
+set slot($left,$low) {DB BUS VSS}
+set slot([expr {$left + 1}],[expr {$low + 1}]) {IREF IREF VSS}
+set slot([expr {$left + 1}],$low) {D1 IREF VSS}
+set slot($left,[expr {$low + 1}]) {TAIL G0 VSS}
+
+# the other slots in pairs mirrored through the centre, nearest first
 set pairs {}
-for {set i 0} {$i < $side} {incr i} {
-    for {set j 0} {$j < $side} {incr j} {
-        set mi [expr {$side - 1 - $i}]
-        set mj [expr {$side - 1 - $j}]
-        if {$i * $side + $j >= $mi * $side + $mj} continue
-        lappend pairs [list [expr {($i - $middle) ** 2 + ($j - $middle) ** 2}] $i $j $mi $mj]
+for {set i 0} {$i < $columns} {incr i} {
+    for {set j 0} {$j < $array_rows} {incr j} {
+        set mi [expr {$columns - 1 - $i}]
+        set mj [expr {$array_rows - 1 - $j}]
+        if {[info exists slot($i,$j)] || $i * $array_rows + $j >= $mi * $array_rows + $mj} continue
+        lappend pairs [list [expr {($i - $centre_x) ** 2 + ($j - $centre_y) ** 2}] $i $j $mi $mj]
     }
 }
-set pairs [lsort -integer -index 0 $pairs]
-for {set i 0} {$i < $side} {incr i} {
-    for {set j 0} {$j < $side} {incr j} {set slot($i,$j) $dummy}
-}
+set pairs [lsort -real -index 0 $pairs]
 
-# odd units: the reference takes the centre and the others the nearest slots
 set order {}
-set singles {}
 foreach group $groups {
     lassign $group name drain gate count
-    set nets [list $drain $gate VSS]
-    if {$count % 2} {lappend singles $nets}
     set half [expr {$count / 2}]
     for {set k 0} {$k < $half} {incr k} {
-        lappend order [list [expr {($k + 0.5) / $half}] $nets]
+        lappend order [list [expr {($k + 0.5) / $half}] [list $drain $gate VSS]]
     }
 }
-set slot($middle,$middle) [lindex $singles end]
-set next 0
-set side_used 0
-foreach nets [lrange $singles 0 end-1] {
-    lassign [lindex $pairs $next] distance i j mi mj
-    if {$side_used} {
-        set slot($mi,$mj) $nets
-        incr next
-    } else {
-        set slot($i,$j) $nets
-    }
-    set side_used [expr {!$side_used}]
-}
-if {$side_used} {incr next}
-foreach entry [lsort -real -index 0 $order] {
-    lassign [lindex $pairs $next] distance i j mi mj
-    set slot($i,$j) [lindex $entry 1]
-    set slot($mi,$mj) [lindex $entry 1]
-    incr next
+if {[llength $order] > [llength $pairs]} {error "[llength $order] unit pairs for [llength $pairs] slot pairs"}
+foreach pair $pairs entry [lsort -real -index 0 $order] {
+    lassign $pair distance i j mi mj
+    set nets [expr {$entry eq "" ? {VSS VSS VSS} : [lindex $entry 1]}]
+    set slot($i,$j) $nets
+    set slot($mi,$mj) $nets
 }
 
 # rows, bottom up: row kind (n, p, u for the unit array, rc), then each device's
@@ -265,8 +254,6 @@ lappend row {M19 pmos {5 0.13 4} {VSS DB SB}}
 foreach {name nets} {M5 {NC VBP XS} M12 {N1 VBP X1} M14 {DB VBP X2} M18 {SA VBP XA1} M21 {SB VBP XB1}} {
     lappend row [list $name pmos {5 0.5 4} $nets]
 }
-lappend row [list M4 pmos $unit {XS N1 VDD}]
-lappend row [list M11 pmos $unit {X1 N1 VDD}]
 lappend rows [list p $row]
 
 # the loads are drawn as two halves of 8 fingers, which LVS merges
@@ -274,32 +261,38 @@ set row [list [list M13 pmos $unit {X2 N1 VDD}] [list M17 pmos $unit {XA1 N1 VDD
 lappend row {M25a pmos {5 4 8} {XA XA VDD}}
 lappend row {M25b pmos {5 4 8} {XA XA VDD}}
 lappend rows [list p $row]
-lappend rows {p {{M26a pmos {5 4 8} {VC XA VDD}} {M26b pmos {5 4 8} {VC XA VDD}}}}
+set row {{M26a pmos {5 4 8} {VC XA VDD}} {M26b pmos {5 4 8} {VC XA VDD}}}
+lappend row [list M4 pmos $unit {XS N1 VDD}]
+lappend row [list M11 pmos $unit {X1 N1 VDD}]
+lappend rows [list p $row]
 
-for {set j -1} {$j <= $side} {incr j} {
-    set row {}
-    for {set i -1} {$i <= $side} {incr i} {
-        set nets $dummy
-        if {$i >= 0 && $i < $side && $j >= 0 && $j < $side} {set nets $slot($i,$j)}
-        lappend row [list unit_[expr {$j + 1}]_[expr {$i + 1}] nmos $unit $nets]
+# two-finger dummies at the row ends only
+set end_dummy {5 2 2}
+for {set j 0} {$j < $array_rows} {incr j} {
+    set row [list [list dummy_[expr {$j + 1}]_0 nmos $end_dummy {VSS VSS VSS}]]
+    for {set i 0} {$i < $columns} {incr i} {
+        lappend row [list unit_[expr {$j + 1}]_[expr {$i + 1}] nmos $unit $slot($i,$j)]
     }
+    lappend row [list dummy_[expr {$j + 1}]_[expr {$columns + 1}] nmos $end_dummy {VSS VSS VSS}]
     lappend rows [list u $row]
 }
 
 lappend rows {rc {
     {R1 rhigh {0.5 36} {TAIL TAILF}}
-    {R2 rppd {1 11} {CZ VSS}}
+    {R2 rppd {0.5 22} {CZ DB}}
     {C1 mim {20 20} {TAILF VSS}}
-    {C2 mim {75 75} {VC CZ}}
+    {C2 mim {26 26} {VC CZ}}
 }}
 
 # rows with a tie strip below and a channel of tracks above
 set y 0.0
 set right_edge 0.0
 set rails {}
+set mesh_rows {}
 foreach entry $rows {
     lassign $entry kind devices
     set row_pins {}
+    set gaps {}
     set tie_top [expr {$y + 1.0}]
     set x 0.0
     set row_top $y
@@ -313,6 +306,7 @@ foreach entry $rows {
         }
         set x [expr {$right + 0.8}]
         set row_top [expr {max($row_top, $top)}]
+        if {$kind eq "u"} {lappend gaps [expr {$right + 0.4}]}
     }
     set right_edge [expr {max($right_edge, $x)}]
 
@@ -349,12 +343,27 @@ foreach entry $rows {
         lset tracks($net) end [list $ty [expr {min($x1, $px)}] [expr {max($x2, $px)}]]
     }
     if {$kind eq "u"} {
+        lappend mesh_rows $track_y(VSS,[llength $rails])
+        set mesh_gaps [lrange $gaps 0 end-1]
         if {$y > $row_top + $array_channel} {error "array channel over $array_channel um"}
         set y [expr {$row_top + $array_channel}]
     }
     set y [expr {$y + 0.6}]
 }
 set block_top $y
+
+# VSS mesh over the array: metal5 straps in the gaps between units, down to the VSS track of every
+# unit row, and a bar across the middle that carries the VSS port
+foreach gx $mesh_gaps {
+    rect metal5 [expr {$gx - 1.0}] [expr {[lindex $mesh_rows 0] - 0.5}] [expr {$gx + 1.0}] [expr {[lindex $mesh_rows end] + 0.5}]
+    foreach ty $mesh_rows {
+        cut via3 $gx $ty
+        pad metal4 $gx $ty 0.3 0.5
+        cut via4 $gx $ty
+    }
+}
+set mesh_middle [expr {([lindex $mesh_rows 0] + [lindex $mesh_rows end]) / 2.0}]
+rect metal5 [expr {[lindex $mesh_gaps 0] - 1.0}] [expr {$mesh_middle - 1.0}] [expr {[lindex $mesh_gaps end] + 1.0}] [expr {$mesh_middle + 1.0}]
 
 # trunks on metal4 at the right for ports and nets in more than one channel
 set trunk_x [expr {$right_edge + 1.0}]
@@ -403,8 +412,12 @@ foreach net [lsort [array names tracks]] {
 set trunk_at(VBN) [expr {$trunk_x + 0.15}]
 rect metal4 $trunk_x [expr {$block_top - 2.0}] [expr {$trunk_x + 0.3}] $block_top
 
-# port labels on the trunk tops
-foreach net $ports {
+# port labels on the trunk tops, VSS in the middle of the mesh
+set middle_x [expr {([lindex $mesh_gaps 0] + [lindex $mesh_gaps end]) / 2.0}]
+box [um [expr {$middle_x - 0.1}]] [um [expr {$mesh_middle - 0.1}]] [um [expr {$middle_x + 0.1}]] [um [expr {$mesh_middle + 0.1}]]
+label VSS c metal5
+port make
+foreach net [lsearch -all -inline -not $ports VSS] {
     set tx $trunk_at($net)
     box [um [expr {$tx - 0.1}]] [um [expr {$block_top - 0.5}]] [um [expr {$tx + 0.1}]] [um [expr {$block_top - 0.3}]]
     label $net c metal4

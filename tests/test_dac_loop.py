@@ -80,27 +80,46 @@ def test_bad_input_fails():
 
 NETLIST = """* test netlist
 .subckt tail_dac TAIL IBN IREF VBN EN B0 B1 B2 B3 B4 VDD VSS
+XM19 VSS DB SB VDD sg13_lv_pmos w=20u l=0.13u ng=4 m=1
+XM22 XA SB OT VSS sg13_lv_nmos w=4u l=8u ng=1 m=1
+XM23 VC SA OT VSS sg13_lv_nmos w=4u l=8u
++ ng=1 m=1
 XM26 VC XA VDD VDD sg13_lv_pmos w=80u l=4u ng=16 m=1
-XM27 VDD VC BUS VSS sg13_lv_nmos w=160u l=0.13u
-+ ng=16 m=1
-XM28 BUS IREF VSS VSS sg13_lv_nmos w=20u l=2u ng=4 m=1
+XC2 VC CZ cap_cmim w=26u l=26u m=1
+XR2 CZ DB VSS rppd w=0.5u l=22u m=1 b=0
 .ends
 """
 
 
-def test_break_moves_only_the_follower_gate():
+def test_break_moves_only_the_pair_gates():
     text, count = break_loop(NETLIST)
-    assert count == 1
+    assert count == 2
     lines = text.splitlines()
-    assert "XM27 VDD VC_break BUS VSS sg13_lv_nmos w=160u l=0.13u ng=16 m=1" in lines
-    assert "XM27_load VDD VC BUS_copy VSS sg13_lv_nmos w=160u l=0.13u ng=16 m=1" in lines
-    assert "XM26 VC XA VDD VDD sg13_lv_pmos w=80u l=4u ng=16 m=1" in lines
-    assert lines.index("lbreak VC VC_break 1e6") < lines.index(".ends")
+    assert "XM22 XA SB_break OT VSS sg13_lv_nmos w=4u l=8u ng=1 m=1" in lines
+    assert "XM23 VC SA_break OT VSS sg13_lv_nmos w=4u l=8u ng=1 m=1" in lines
+    assert "XM22_load XA_copy SB OT_copy VSS sg13_lv_nmos w=4u l=8u ng=1 m=1" in lines
+    assert "XM23_load VC_copy SA OT_copy VSS sg13_lv_nmos w=4u l=8u ng=1 m=1" in lines
+    assert "XM19 VSS DB SB VDD sg13_lv_pmos w=20u l=0.13u ng=4 m=1" in lines
+    assert "XC2 VC CZ cap_cmim w=26u l=26u m=1" in lines
+    assert "XR2 CZ DB VSS rppd w=0.5u l=22u m=1 b=0" in lines
+    assert "cinject SB_break inject 1" in lines
+    assert "chold SA_break 0 1" in lines
+    assert "ecopy1 OT_copy 0 ot 0 1" in lines
+    for line in ("lbreak1 SB SB_break 1e6", "lbreak2 SA SA_break 1e6", "ecopy3 XA_copy 0 xa 0 1"):
+        assert lines.index(line) < lines.index(".ends")
 
 
-def test_break_fails_without_the_follower():
+def test_break_leaves_the_miller_path_whole():
+    text, _ = break_loop(NETLIST)
+    for net in ("VC", "DB", "CZ"):
+        assert f"{net}_break" not in text
+
+
+def test_break_fails_without_the_pair():
     with pytest.raises(ValueError):
-        break_loop(NETLIST.replace("XM27 VDD VC BUS", "XM27 VDD VX BUS"))
+        break_loop(NETLIST.replace("XM22 XA SB OT", "XM22 XA SX OT"))
+    with pytest.raises(ValueError):
+        break_loop(NETLIST.replace("XM23 VC SA OT", "XM23 VC SX OT"))
     with pytest.raises(ValueError):
         break_loop(NETLIST.replace("tail_dac", "other"))
     with pytest.raises(ValueError):
@@ -108,6 +127,6 @@ def test_break_fails_without_the_follower():
 
 
 def test_break_reads_extracted_lower_case_nets():
-    text, count = break_loop(NETLIST.replace("XM27 VDD VC BUS", "XM27 vdd vc bus"))
-    assert count == 1
-    assert "XM27 vdd VC_break bus VSS sg13_lv_nmos w=160u l=0.13u ng=16 m=1" in text.splitlines()
+    text, count = break_loop(NETLIST.replace("XM22 XA SB OT", "XM22 xa sb ot").replace("VSS VSS", "vss vss"))
+    assert count == 2
+    assert "XM22 xa SB_break ot VSS sg13_lv_nmos w=4u l=8u ng=1 m=1" in text.splitlines()

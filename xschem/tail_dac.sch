@@ -56,9 +56,10 @@ T {input pair,
 long for offset} -330 -480 0 0 0.2 0.2 {}
 T {input pair,
 long for offset} 160 -320 0 0 0.2 0.2 {}
-T {8.4 pF to vss, dominant pole,
-largest mim of the pdk} 435 -30 0 0 0.2 0.2 {}
-T {2.9k zero} 435 140 0 0 0.2 0.2 {}
+T {1.0 pF miller, vc to db,
+crossing near 5 MHz} 435 -30 0 0 0.2 0.2 {}
+T {11.6k, moves the zero
+into the left half plane} 435 140 0 0 0.2 0.2 {}
 T {100k, with C1 60 ns} 560 -440 0 0 0.2 0.2 {}
 T {600 fF, removes 2f ripple} 560 -205 0 0 0.2 0.2 {}
 T {bus driver,
@@ -85,6 +86,8 @@ T {gate switch} 3780 -60 0 0 0.2 0.2 {}
 T {gate switch} 3780 130 0 0 0.2 0.2 {}
 T {gate pull-down} 3660 310 0 0 0.2 0.2 {}
 T {gate pull-down} 4030 310 0 0 0.2 0.2 {}
+T {end dummies of the
+six unit rows, 2 fingers each} -260 815 0 0 0.2 0.2 {}
 T {minimum inverters for EN and the bits} -1700 580 0 0 0.2 0.2 {}
 T {start-up: pulls VC up
 while DB sits at VDD
@@ -376,6 +379,10 @@ N 260 -650 260 -760 {}
 N 260 -590 260 -500 {}
 N 260 -620 270 -620 {}
 N 270 -620 270 -660 {}
+N -180 720 -180 800 {}
+N -220 750 -220 700 {}
+N -220 700 -180 700 {}
+N -180 700 -180 720 {}
 C {devices/iopin.sym} 4100 340 0 0 {name=p1 lab=TAIL}
 C {devices/iopin.sym} -1800 300 0 1 {name=p2 lab=IBN}
 C {devices/iopin.sym} -1800 360 0 1 {name=p3 lab=IREF}
@@ -437,7 +444,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -590 0 0 {name=M12 w=20u l=0.5u ng=4 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 -700 0 0 {name=M13 w=20u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 60 0 0 {name=l23 sig_type=std_logic lab=CZ}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 -590 0 0 {name=M14 w=20u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 120 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 120 0 0 {name=l24 sig_type=std_logic lab=DB}
 C {sg13g2_pr/sg13_lv_nmos.sym} -560 420 0 0 {name=M15 w=20u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 -700 0 0 {name=l25 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 520 -628 0 0 {name=l26 sig_type=std_logic lab=XA1}
@@ -479,8 +486,8 @@ C {devices/lab_pin.sym} 1860 300 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -700 0 0 {name=M26 w=80u l=4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2060 240 0 0 {name=l50 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 2100 300 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=C2 w=75u l=75u m=1 model=cap_cmim spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 420 90 0 0 {name=R2 w=1u l=11u model=rppd body=VSS spiceprefix=X b=0 m=1 value=2.9k}
+C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=C2 w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 90 0 0 {name=R2 w=0.5u l=22u model=rppd body=VSS spiceprefix=X b=0 m=1 value=11.6k}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l52 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 2470 -40 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2460 50 0 0 {name=l54 sig_type=std_logic lab=H1}
@@ -488,7 +495,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -180 0 0 {name=M27 w=160u l=0.13u ng=16 m=1 
 C {devices/lab_pin.sym} 2420 100 0 0 {name=l55 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 2470 60 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2460 230 0 1 {name=l57 sig_type=std_logic lab=G1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 420 0 0 {name=M28[3:0] w=20u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 420 0 0 {name=M28 w=80u l=2u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 240 0 1 {name=l58 sig_type=std_logic lab=B1B}
 C {devices/lab_pin.sym} 2340 300 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 100 0 0 {name=M32 w=13u l=0.13u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -569,3 +576,5 @@ C {devices/lab_pin.sym} -500 750 0 1 {name=l105 sig_type=std_logic lab=B4B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -620 0 0 {name=M61 w=8u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -620 0 0 {name=l106 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 270 -660 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 750 0 0 {name=M62 w=120u l=2u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -180 800 0 0 {name=l108 sig_type=std_logic lab=VSS}

@@ -254,10 +254,11 @@ lappend row {M19 pmos {5 0.13 4} {VSS DB SB}}
 foreach {name nets} {M5 {NC VBP XS} M12 {N1 VBP X1} M14 {DB VBP X2} M18 {SA VBP XA1} M21 {SB VBP XB1}} {
     lappend row [list $name pmos {5 0.5 4} $nets]
 }
+lappend row [list M20 pmos $unit {XB1 N1 VDD}]
 lappend rows [list p $row]
 
 # the loads are drawn as two halves of 8 fingers, which LVS merges
-set row [list [list M13 pmos $unit {X2 N1 VDD}] [list M17 pmos $unit {XA1 N1 VDD}] [list M20 pmos $unit {XB1 N1 VDD}]]
+set row [list [list M13 pmos $unit {X2 N1 VDD}] [list M17 pmos $unit {XA1 N1 VDD}]]
 lappend row {M25a pmos {5 4 8} {XA XA VDD}}
 lappend row {M25b pmos {5 4 8} {XA XA VDD}}
 lappend rows [list p $row]
@@ -277,8 +278,10 @@ for {set j 0} {$j < $array_rows} {incr j} {
     lappend rows [list u $row]
 }
 
+# R1 is drawn as two 18 um halves in series, which LVS joins, so that the row is only as tall as C2
 lappend rows {rc {
-    {R1 rhigh {0.5 36} {TAIL TAILF}}
+    {R1a rhigh {0.5 18} {TAIL TAILM}}
+    {R1b rhigh {0.5 18} {TAILM TAILF}}
     {R2 rppd {0.5 22} {CZ DB}}
     {C1 mim {20 20} {TAILF VSS}}
     {C2 mim {26 26} {VC CZ}}
@@ -376,7 +379,7 @@ foreach net [lsort [array names tracks]] {
     set trunk [expr {[llength $tracks($net)] > 1 || $net in $ports}]
     if {$trunk} {
         set tx [expr {$trunk_x + $width / 2.0}]
-        set trunk_x [expr {$trunk_x + $width + 0.6}]
+        set trunk_x [expr {$trunk_x + $width + 0.3}]
     }
     set ys {}
     foreach track $tracks($net) {

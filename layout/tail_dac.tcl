@@ -5,13 +5,13 @@ set base_units 10
 set unit {5 2 4}
 
 # metal3 tracks and metal4 trunks
-set track_gap 0.4
+set track_gap 0.3
 set tail_gap 1.5
 set wide_nets {TAIL VSS VDD BUS}
 set ports {TAIL IBN IREF VBN EN B0 B1 B2 B3 B4 VDD VSS}
 
 # every array row gets this channel height, so that the rows keep one pitch
-set array_channel 9.2
+set array_channel 8.4
 
 cellname rename (UNNAMED) tail_dac
 load tail_dac

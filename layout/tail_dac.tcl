@@ -7,11 +7,11 @@ set unit {5 2 4}
 # metal3 tracks and metal4 trunks
 set track_gap 0.3
 set tail_gap 1.5
-set wide_nets {TAIL VSS VDD BUS}
+set wide_nets {TAIL VSS VDD BUS DB IREF}
 set ports {TAIL IBN IREF VBN EN B0 B1 B2 B3 B4 VDD VSS}
 
 # every array row gets this channel height, so that the rows keep one pitch
-set array_channel 8.4
+set array_channel 10.7
 
 cellname rename (UNNAMED) tail_dac
 load tail_dac
@@ -27,13 +27,17 @@ proc pad {layer x y {w 0.3} {h 0.5}} {
     cut $layer $x $y $w $h
 }
 
+# the TAIL trunk carries up to 0.8 mA past the taps of the units and of R1
 proc net_width {net} {
+    if {$net eq "TAIL"} {return 1.5}
     return [expr {$net in $::wide_nets ? 0.6 : 0.3}]
 }
 
-# the source returns of a row of units are 1 um wide to keep their drop near 1 mV
+# the source returns of a row of units are 1 um wide to keep their drop near 1 mV. IREF and DB are
+# as wide, because the 20 uA that each carries past a gate tap would shift the sensed unit's current.
 proc track_width {net} {
-    return [expr {$net eq "VSS" ? 1.0 : 0.3}]
+    if {$net eq "TAIL"} {return 0.6}
+    return [expr {$net in {VSS IREF DB} ? 1.0 : 0.3}]
 }
 
 # a pin is a metal3 landing at (x, y) that a metal4 stub joins to its track
@@ -165,8 +169,7 @@ proc mim {name size nets x y} {
 # common-centroid unit array, as groups with drain, gate and unit count
 set groups [list \
     [list base TAIL GB $base_units] \
-    {bit4 TAIL G4 16} {bit3 TAIL G3 8} {bit2 TAIL G2 4} {bit1 TAIL G1 2} \
-    {replica BUS IREF 4}]
+    {bit4 TAIL G4 16} {bit3 TAIL G3 8} {bit2 TAIL G2 4} {bit1 TAIL G1 2}]
 set columns 8
 set array_rows 6
 
@@ -208,6 +211,16 @@ foreach pair $pairs entry [lsort -real -index 0 $order] {
     set slot($mi,$mj) $nets
 }
 
+# the bias units of the reference take the outermost free slots, the rest are dummies
+set free {}
+foreach pair [lreverse $pairs] {
+    lassign $pair distance i j mi mj
+    if {$slot($i,$j) eq {VSS VSS VSS}} {lappend free $i $j $mi $mj}
+}
+foreach nets {{VBP IREF VSS} {OT IREF VSS} {IBN IREF VSS}} {i j} [lrange $free 0 5] {
+    set slot($i,$j) $nets
+}
+
 # rows, bottom up: row kind (n, p, u for the unit array, rc), then each device's
 # name, kind, size and nets (drain, gate and source, or the two ends)
 set rows {}
@@ -234,11 +247,11 @@ foreach input {EN B0 B1 B2 B3 B4} index {2 4 6 8 10 12} {
 lappend rows [list n $row]
 
 set row {}
-foreach {name nets} {M2 {VBP IREF VSS} M8 {R2 R2 VSS} M24 {OT IREF VSS} M60 {IBN IREF VSS}} {
-    lappend row [list $name nmos $unit $nets]
-}
+# the replica sits beside the follower, so that its 80 uA never flows in the BUS wiring of the array
+lappend row [list M8 nmos $unit {R2 R2 VSS}]
 lappend row {M22 nmos {4 8 1} {XA SB OT}}
 lappend row {M23 nmos {4 8 1} {VC SA OT}}
+lappend row {M28 nmos {5 2 16} {BUS IREF VSS}}
 lappend row {M27 nmos {10 0.13 16} {VDD VC BUS}}
 lappend row {M61 nmos {4 0.5 2} {VDD DB VC}}
 lappend rows [list n $row]
@@ -254,17 +267,18 @@ lappend row {M19 pmos {5 0.13 4} {VSS DB SB}}
 foreach {name nets} {M5 {NC VBP XS} M12 {N1 VBP X1} M14 {DB VBP X2} M18 {SA VBP XA1} M21 {SB VBP XB1}} {
     lappend row [list $name pmos {5 0.5 4} $nets]
 }
-lappend row [list M20 pmos $unit {XB1 N1 VDD}]
+lappend row [list M4 pmos $unit {XS N1 VDD}]
 lappend rows [list p $row]
 
-# the loads are drawn as two halves of 8 fingers, which LVS merges
-set row [list [list M13 pmos $unit {X2 N1 VDD}] [list M17 pmos $unit {XA1 N1 VDD}]]
+# the loads are drawn as two halves of 8 fingers, which LVS merges. The sources that must match
+# share a row and sit side by side (M17 and M20 for the level shifters, M11 and M13 for DB).
+set row [list [list M17 pmos $unit {XA1 N1 VDD}] [list M20 pmos $unit {XB1 N1 VDD}]]
 lappend row {M25a pmos {5 4 8} {XA XA VDD}}
 lappend row {M25b pmos {5 4 8} {XA XA VDD}}
 lappend rows [list p $row]
 set row {{M26a pmos {5 4 8} {VC XA VDD}} {M26b pmos {5 4 8} {VC XA VDD}}}
-lappend row [list M4 pmos $unit {XS N1 VDD}]
 lappend row [list M11 pmos $unit {X1 N1 VDD}]
+lappend row [list M13 pmos $unit {X2 N1 VDD}]
 lappend rows [list p $row]
 
 # two-finger dummies at the row ends only, which M62 stands for in the schematic
@@ -416,12 +430,17 @@ foreach net [lsort [array names tracks]] {
 set trunk_at(VBN) [expr {$trunk_x + 0.15}]
 rect metal4 $trunk_x [expr {$block_top - 2.0}] [expr {$trunk_x + 0.3}] $block_top
 
-# port labels on the trunk tops, VSS in the middle of the mesh
+# port labels on the trunk tops. VSS is labelled in the middle of the mesh and TAIL level with it,
+# so that the unit currents spread both ways from the pins and R1 sees the mean drain voltage.
 set middle_x [expr {([lindex $mesh_gaps 0] + [lindex $mesh_gaps end]) / 2.0}]
 box [um [expr {$middle_x - 0.1}]] [um [expr {$mesh_middle - 0.1}]] [um [expr {$middle_x + 0.1}]] [um [expr {$mesh_middle + 0.1}]]
 label VSS c metal5
 port make
-foreach net [lsearch -all -inline -not $ports VSS] {
+set tx $trunk_at(TAIL)
+box [um [expr {$tx - 0.1}]] [um [expr {$mesh_middle - 0.1}]] [um [expr {$tx + 0.1}]] [um [expr {$mesh_middle + 0.1}]]
+label TAIL c metal4
+port make
+foreach net [lsearch -all -inline -not -regexp $ports {^(VSS|TAIL)$}] {
     set tx $trunk_at($net)
     box [um [expr {$tx - 0.1}]] [um [expr {$block_top - 0.5}]] [um [expr {$tx + 0.1}]] [um [expr {$block_top - 0.3}]]
     label $net c metal4

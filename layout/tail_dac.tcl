@@ -281,7 +281,7 @@ lappend row [list M11 pmos $unit {X1 N1 VDD}]
 lappend row [list M13 pmos $unit {X2 N1 VDD}]
 lappend rows [list p $row]
 
-# two-finger dummies at the row ends only, which M62 stands for in the schematic
+# two-finger dummies at the row ends only; M62 in the schematic stands for them and the spare unit
 set end_dummy {5 2 2}
 for {set j 0} {$j < $array_rows} {incr j} {
     set row [list [list dummy_[expr {$j + 1}]_0 nmos $end_dummy {VSS VSS VSS}]]

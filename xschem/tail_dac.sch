@@ -86,8 +86,8 @@ T {gate switch} 3780 -60 0 0 0.2 0.2 {}
 T {gate switch} 3780 130 0 0 0.2 0.2 {}
 T {gate pull-down} 3660 310 0 0 0.2 0.2 {}
 T {gate pull-down} 4030 310 0 0 0.2 0.2 {}
-T {end dummies of the
-six unit rows, 2 fingers each} -160 770 0 0 0.2 0.2 {}
+T {array dummies, 2 fingers at
+each row end and one unit} -160 770 0 0 0.2 0.2 {}
 T {minimum inverters for EN and the bits} -1700 580 0 0 0.2 0.2 {}
 T {start-up: pulls VC up
 while DB sits at VDD
@@ -576,5 +576,5 @@ C {devices/lab_pin.sym} -500 750 0 1 {name=l105 sig_type=std_logic lab=B4B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -620 0 0 {name=M61 w=8u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -620 0 0 {name=l106 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 270 -660 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 750 0 0 {name=M62 w=120u l=2u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 750 0 0 {name=M62 w=140u l=2u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 800 0 0 {name=l108 sig_type=std_logic lab=VSS}

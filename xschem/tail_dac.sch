@@ -87,7 +87,7 @@ T {gate switch} 3780 130 0 0 0.2 0.2 {}
 T {gate pull-down} 3660 310 0 0 0.2 0.2 {}
 T {gate pull-down} 4030 310 0 0 0.2 0.2 {}
 T {array dummies, 2 fingers at
-each row end and one unit} -160 770 0 0 0.2 0.2 {}
+each row end and one unit} -150 815 0 0 0.2 0.2 {}
 T {minimum inverters for EN and the bits} -1700 580 0 0 0.2 0.2 {}
 T {start-up: pulls VC up
 while DB sits at VDD

@@ -296,10 +296,10 @@ for {set j 0} {$j < $array_rows} {incr j} {
 lappend rows {rc {
     {R1a rhigh {0.5 18} {TAIL TAILM}}
     {R1b rhigh {0.5 18} {TAILM TAILF}}
-    {R2a rppd {0.5 20} {CZ CZM}}
-    {R2b rppd {0.5 20} {CZM DB}}
+    {R2a rppd {0.5 25} {CZ CZM}}
+    {R2b rppd {0.5 25} {CZM DB}}
     {C1 mim {20 20} {TAILF VSS}}
-    {C2 mim {16 16} {VC CZ}}
+    {C2 mim {20 20} {VC CZ}}
 }}
 
 # rows with a tie strip below and a channel of tracks above

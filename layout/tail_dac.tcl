@@ -292,14 +292,14 @@ for {set j 0} {$j < $array_rows} {incr j} {
     lappend rows [list u $row]
 }
 
-# R1 and R2 are drawn as two halves in series, which LVS joins, to keep the row low
+# R1 and R2 are drawn as two halves in series, which LVS joins, so that the row is only as tall as C2
 lappend rows {rc {
     {R1a rhigh {0.5 18} {TAIL TAILM}}
     {R1b rhigh {0.5 18} {TAILM TAILF}}
-    {R2a rppd {0.5 25} {CZ CZM}}
-    {R2b rppd {0.5 25} {CZM DB}}
+    {R2a rppd {0.5 15} {CZ CZM}}
+    {R2b rppd {0.5 15} {CZM DB}}
     {C1 mim {20 20} {TAILF VSS}}
-    {C2 mim {20 20} {VC CZ}}
+    {C2 mim {26 26} {VC CZ}}
 }}
 
 # rows with a tie strip below and a channel of tracks above

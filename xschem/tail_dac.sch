@@ -56,10 +56,10 @@ T {input pair,
 long for offset} -330 -480 0 0 0.2 0.2 {}
 T {input pair,
 long for offset} 160 -320 0 0 0.2 0.2 {}
-T {0.6 pF miller, vc to db, kept
-small so that code steps settle fast} 435 -30 0 0 0.2 0.2 {}
-T {26k, puts the zero below the
-crossing, 50% more still stable} 435 140 0 0 0.2 0.2 {}
+T {1.0 pF miller, vc to db,
+crossing near 5 MHz} 435 -30 0 0 0.2 0.2 {}
+T {15.8k, moves the zero
+into the left half plane} 435 140 0 0 0.2 0.2 {}
 T {100k, with C1 60 ns} 560 -440 0 0 0.2 0.2 {}
 T {600 fF, removes 2f ripple} 560 -205 0 0 0.2 0.2 {}
 T {bus driver,
@@ -486,8 +486,8 @@ C {devices/lab_pin.sym} 1860 300 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -700 0 0 {name=M26 w=80u l=4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2060 240 0 0 {name=l50 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 2100 300 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=C2 w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 420 90 0 0 {name=R2 w=0.5u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1 value=26k}
+C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=C2 w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 90 0 0 {name=R2 w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1 value=15.8k}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l52 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 2470 -40 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2460 50 0 0 {name=l54 sig_type=std_logic lab=H1}

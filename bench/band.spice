@@ -6,9 +6,9 @@ rictanktrim band coverage on the tank side, band code stepped at VTUNE 1.0 V and
 * settled to 0.01 and 0.03% (codes 7 to 8 and 15 to 16, schematic, in the design failures), 5 and 8 ns after
 * bits 0 and 1, scaled from bit 2 by their slice counts, and 4 ns after a code that only turns a bit on. The
 * oscillation starts from a kick that gives it about its final swing at once, and the first point is read
-* 100 ns later. The bias networks of the core and tail still pull the frequency down by 0.001 to 0.003% a
-* ns during the sweep, which adds to each step and so reads the steps high, not low: with every wait doubled
-* and the first point at 200 ns the largest step at slow_cold, unshielded, read 0.07% lower.
+* 50 ns later. Each code is read for 6 periods in the 4 ns before the next step. The bias networks of the
+* core and tail still pull the frequency down by 0.001 to 0.003% a ns during the sweep, which adds to each
+* step and so reads the steps high, not low.
 .param pgs=1
 .param edge=200p
 .param vt=1.0
@@ -49,18 +49,15 @@ rlow low_drive low_pin 200
 ven en_drive 0 pwl(0 0 2n 0 2.2n {vdd})
 ren en_drive en_pin 200
 xen_buf en en_pin vdd 0 sg13g2_buf_1
-xtail_buf0 t0 low_pin vdd 0 sg13g2_buf_1
-xtail_buf1 t1 low_pin vdd 0 sg13g2_buf_1
-xtail_buf2 t2 high_pin vdd 0 sg13g2_buf_1
-xtail_buf3 t3 high_pin vdd 0 sg13g2_buf_1
-xtail_buf4 t4 low_pin vdd 0 sg13g2_buf_1
+xtail_high tail_high high_pin vdd 0 sg13g2_buf_1
+xtail_low tail_low low_pin vdd 0 sg13g2_buf_1
 vclk clk_drive 0 pulse(0 {vdd} 5n {edge} {edge} 12.3n 25n)
 rclk clk_drive clk_pin 200
 xclk_buf clk clk_pin vdd 0 sg13g2_buf_2
 
 * tank side, coil, comparator and divider loads
 xcoil p m 0 coil
-xdut p m vtune iref vref en t0 t1 t2 t3 t4 b0 b1 b2 b3 b4 clk above outp outm vdd 0 vco
+xdut p m vtune iref vref en tail_low tail_low tail_high tail_high tail_low b0 b1 b2 b3 b4 clk above outp outm vdd 0 vco
 xabove_buf above_out above vdd 0 sg13g2_buf_1
 xload_p outp 0 cap_cmim w=3.65u l=3.65u
 xload_m outm 0 cap_cmim w=3.65u l=3.65u
@@ -78,15 +75,15 @@ let codes = 32
 let frequency = vector(2 * codes)
 let vdd_level = @vdd[dc]
 
-* window of each code: it starts when the code is set and is read for 8 periods from window_start; the
+* window of each code: it starts when the code is set and is read for 6 periods from window_start; the
 * trailing zeros of a code count the bits that its step turns off, and pick its wait
 compose settle values 4e-9 5e-9 8e-9 16e-9 56e-9
 let window_start = vector(codes)
 let step_time = vector(codes)
-let window_start[0] = 100e-9
+let window_start[0] = 50e-9
 let code = 1
 while code < codes
-  let step_time[code] = window_start[code - 1] + 5e-9
+  let step_time[code] = window_start[code - 1] + 4e-9
   let turned_off = 0
   let rest = code
   while rest - 2 * floor(rest / 2) = 0
@@ -96,7 +93,7 @@ while code < codes
   let window_start[code] = step_time[code] + 200e-12 + settle[turned_off]
   let code = code + 1
 end
-let stop_time = window_start[codes - 1] + 5e-9
+let stop_time = window_start[codes - 1] + 4e-9
 
 * one piecewise-linear source a bit: the bit of each code, switched in 200 ps at step_time
 let bit = 0
@@ -152,12 +149,12 @@ while run < 2
     let ta = -1
     let tb = -1
     meas tran ta when diff=0 rise=1 td=$&start
-    meas tran tb when diff=0 rise=9 td=$&start
+    meas tran tb when diff=0 rise=7 td=$&start
     if tb le ta
       echo "Error: band code $&code has no period"
       quit 1
     end
-    let frequency[run * codes + code] = 8 / (tb - ta)
+    let frequency[run * codes + code] = 6 / (tb - ta)
     let code = code + 1
   end
   destroy tran1

@@ -20,28 +20,20 @@ ven en_drive 0 dc {vdd} pwl(0 0 10n 0 10.2n {vdd})
 ren en_drive en_pin 200
 xen_buf en en_pin vdd 0 sg13g2_buf_1
 
-* band code 31 and tail code 0 through kit buffers, no sequencer in this bench
+* band code 31 and tail code 0 through one kit buffer each, no sequencer in this bench
 vhigh high_drive 0 {vdd}
 vlow low_drive 0 0
 rhigh high_drive high_pin 200
 rlow low_drive low_pin 200
-xband_buf0 b0 high_pin vdd 0 sg13g2_buf_1
-xband_buf1 b1 high_pin vdd 0 sg13g2_buf_1
-xband_buf2 b2 high_pin vdd 0 sg13g2_buf_1
-xband_buf3 b3 high_pin vdd 0 sg13g2_buf_1
-xband_buf4 b4 high_pin vdd 0 sg13g2_buf_1
-xtail_buf0 t0 low_pin vdd 0 sg13g2_buf_1
-xtail_buf1 t1 low_pin vdd 0 sg13g2_buf_1
-xtail_buf2 t2 low_pin vdd 0 sg13g2_buf_1
-xtail_buf3 t3 low_pin vdd 0 sg13g2_buf_1
-xtail_buf4 t4 low_pin vdd 0 sg13g2_buf_1
+xband_buf band high_pin vdd 0 sg13g2_buf_1
+xtail_buf tail low_pin vdd 0 sg13g2_buf_1
 vclk clk_drive 0 pulse(0 {vdd} 5n 200p 200p 12.3n 25n)
 rclk clk_drive clk_pin 200
 xclk_buf clk clk_pin vdd 0 sg13g2_buf_2
 
 * tank side, coil, comparator and divider loads
 xcoil p m 0 coil
-xdut p m vtune iref vref en t0 t1 t2 t3 t4 b0 b1 b2 b3 b4 clk above outp outm vdd 0 vco
+xdut p m vtune iref vref en tail tail tail tail tail band band band band band clk above outp outm vdd 0 vco
 xabove_buf above_out above vdd 0 sg13g2_buf_1
 xload_p outp 0 cap_cmim w=3.65u l=3.65u
 xload_m outm 0 cap_cmim w=3.65u l=3.65u

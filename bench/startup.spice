@@ -61,8 +61,8 @@ save p m
 tran 20p 300n 0 20p
 let diff = v(p) - v(m)
 
-* swing right after enable, then the envelope over the two last windows
-meas tran early_peak max diff from=12n to=22n
+* noise swing before enable, then the envelope over the two last windows
+meas tran noise_peak max diff from=5n to=10n
 meas tran late_peak max diff from=250n to=275n
 meas tran final_peak max diff from=275n to=300n
 meas tran final_trough min diff from=275n to=300n
@@ -77,14 +77,15 @@ if last_rise > first_rise
   let f_ghz = 10 / (last_rise - first_rise) / 1e9
 end
 
-* A start has grown to 30 times the noise swing after enable, holds its envelope within 5% and runs in the
-* band. Anything else is a failed start, and no time is printed for it.
-let growth = final_peak / early_peak
+* A start has grown to 30 times the noise swing before enable and to at least 50 mV, where the pairs begin
+* to switch, holds its envelope within 5% and runs in the band. Anything else, such as a tank held just above
+* a loop gain of one at a few mV, is a failed start, and no time is printed for it.
+let growth = final_peak / noise_peak
 let drift = abs(final_peak / late_peak - 1)
 let swing_mv = 1e3 * (final_peak - final_trough) / 2
 let density_pa = mean(noise1.inoise_spectrum) * 1e12
 echo "noise_density_pa = $&density_pa"
-if growth > 30 and drift < 0.05 and f_ghz > 1.8 and f_ghz < 3.2
+if growth > 30 and swing_mv > 50 and drift < 0.05 and f_ghz > 1.8 and f_ghz < 3.2
   let threshold = 0.9 * final_peak
   meas tran t90 when diff=$&threshold rise=1
   let t90_ns = (t90 - 10.1n) * 1e9

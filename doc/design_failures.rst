@@ -407,3 +407,81 @@ The same deck on the extraction (``extracted/rictanktrim.toml``) is not settled:
 every code that turns a bit off, because the drawn wiring of each bit's switch nodes adds capacitance behind
 the bias resistors, and its largest steps read 1.22 to 1.29% (``doc/extracted.rst``). The waits have to be
 measured on the extraction; not done yet.
+
+Start-up bench timing a failed start
+------------------------------------
+The start-up bench took 90% of whatever swing it found at the end, so a tank that never started still printed
+a time. At tt, 1.08 V and 85 C with the unshielded coil the swing settled at 1.4 mV (schematic, gear) and the
+bench printed 106.6 ns (design review, B1). The bench now prints no time unless the final swing is at least 30
+times the noise swing before enable and at least 50 mV, where the pairs begin to switch, its envelope holds
+within 5% over the last 50 ns and it runs between 1.8 and 3.2 GHz. A first version compared the final swing
+with the swing 2 to 12 ns after enable, which the shielded coil at fast_hot has already grown by then (8.1 mV,
+against 224 mV at the end), and failed that start. At the crossing on the extraction (``signoff sim
+crossings/crossings.toml startup --corner typ_hot_low --at pgs=0``, first version of the check) the swing holds
+at 6.2 mV at 2.231 GHz, a tank held just above a loop gain of one, and the run fails.
+
+Gear reading the frequency low
+------------------------------
+Gear integration damps the tank numerically. A kicked start of the tank side at typ with the shielded coil on
+the extraction (60 ns, frequency over 40 periods from 40 ns, one ngspice run each) read 2.2359 GHz with gear
+at a 10 ps maximum step, 2.2468 GHz with trap at 10 ps and 2.2503 GHz with trap at 2 ps. Gear at 10 ps reads
+0.64% low and trap 0.15% low, and trap took 9,519 time points against 20,702. The start-up, band and decision
+decks now integrate with trap, as the trim deck did already. The band edges read about 0.5% higher than with
+gear, which takes the margin at the bottom of the band at fast_hot.
+
+Varactor stiffening the transient
+---------------------------------
+The kit's RF card runs the varactor's channel as a non-quasi-static network of five collocation points, whose
+fastest mode is near 1 ps at 0.3 um. In accumulation it carries almost no charge, and the step control chases
+it in bursts. The 60 ns kicked start-up (typ, shielded coil, schematic, gear) took 27,678 time points against
+3,075 with a quasi-static copy of the card. Finger widths of 3 to 10 um, counts of 6 to 20 and lengths of 0.2
+to 0.4 um were tried (12,801 to 31,154 points). Only the length moves it, and the card's well and bulk
+resistance grows with length (Q at 1.0 V 8.1 at 0.4 um against 11.8 at 0.3 um), so the geometry is unchanged.
+A larger chgtol (1e-13) halved a kicked start but left the band deck's points unchanged (37,314 against 37,612
+over six codes), and was not adopted.
+
+Single vias in the varactor and core
+------------------------------------
+The varactor's gates reached their MIMs through six single via3 and via4 stacks a side, about 3.75 ohm in
+series, and the core's drain straps and gate risers used single cuts (about 5.6 ohm from P to its drains and
+26 ohm from the coupling MIM to the gates). Neither shows in a capacitance-only extraction. The varactor now
+has a metal4 sheet with 92 via3 and 92 via4 a side, and the core has 3 x 3 via arrays on 1.6 um straps and
+risers and two vias on every source strip (1.3 and 6.8 ohm). With resistance extracted (copies of the block
+configurations with parasitics = "rc", run once) the varactor's Q at typ rose from 28.0 and 11.0 to 30.5 and
+11.9 at 0.2 and 1.0 V, and core_gm at typ from 1.671 to 1.690 mS against 1.704 mS capacitance only. The core
+gained 2 fF of differential capacitance.
+
+Tail DAC loop broken inside its compensation
+--------------------------------------------
+The 8.4 pF shunt capacitor from VC replaced a 0.6 pF Miller capacitor only because the dac_loop bench broke
+the loop at the follower's gate, inside the Miller path (entry above). The bench now breaks the loop at both
+gates of the amplifier's input pair, with load copies, and the compensation is 1.0 pF in series with 15.8 kohm
+from VC to DB. A break at the amplifier output with voltage copies of the loads read 3 degrees, because the
+copy of the capacitor fed the injected signal to the measured node. Smaller capacitors were tried: 0.4 pF with
+21 kohm gave 46.2 degrees at fast_hot, code 31, and 0.6 pF with 26 kohm limit-cycled in bias_startup at typ
+though dac_loop read 88 degrees. The loop now crosses unity at 3.6 to 6.1 MHz against about 27 MHz before, so
+a code step settles more slowly: decision_settling at typ on the schematic read 3.80 mV against 1.74 mV.
+
+Tail DAC wiring drops
+---------------------
+With resistance extracted (a copy of ``signoff/tail_dac.toml`` with parasitics = "rc", run once) the old block
+read tail_ratio 7.38% at fast_hot, code 0, over its 5%. The VSS trunk and its pin at the top, the replica's 80
+uA on BUS across the array, the IREF diode current past the reference gate tap and a 3.8 mV drop on TAIL
+caused it. The redrawn block has a metal5 VSS mesh with its pin at the middle, the sensed and reference units
+at the centroid, the replica beside the follower, 1 um IREF and a 1.5 um TAIL trunk, and reads 4.29% at
+fast_hot with resistance. Its 0.4 um mesh landings first sat 0.20 um from the next unit's source (54 M4.b
+errors) and were cut to 0.3 um.
+
+Band bank with a bias network in every slice
+--------------------------------------------
+The bank's bits are not binary on the extraction, because each bit's switch nodes run the length of the array
+to its drivers (step between codes 7 and 8 1.86 times the mean, bench band_bank_codes on
+``signoff/band_bank.toml`` at typ). A redraw gave every slice its own pull-down and 50 um rhigh pull-up, so
+that only the bit lines run the array, and via arrays on the tank paths. Its weights came out nearly binary
+(largest step 1.08 times the mean) and band_bank_q with resistance extracted rose from 33.0 to 58.2 at typ,
+but the 62 pull-ups cut the bank's off-state Q from 67.6 to 17.0 at typ (band_bank_lsb), adding about 8 to 10%
+to the tank's loss at code 0. The extraction grew from 163 devices and 723 capacitors to 413 and 3712, and a
+band run on it had not finished its first sweep after 59 CPU-minutes. Not adopted. Grouped pull-ups (one for
+each group of adjacent slices of a bit, pull-downs per slice), tried once on a copy of the schematic netlist
+at typ, gave an off-state Q of 49.9 but weights of 5.22 to 5.80 fF a slice. The bank keeps its drawn layout,
+and band_step on the extraction stays on the pending list.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
 through it and reported only faults they could show. A second review of the plan added S1 to S3, and the
 first transistor runs added N1 to N3. A review of the first landing, made from its netlists, benches and
-logs and a rerun of its CI on a clean clone, added V1 to V7. Each figure names its configuration
+logs and a rerun of its CI on a clean clone, added V1 to V7. A review of the drawn blocks and of CI's CPU time,
+made by reading the layout scripts, querying the GDS and ngspice's own counters, added L1 to L4, C1 and B1. Each figure names its configuration
 (``signoff/rictanktrim.toml`` unless another is named), bench and corner, and says whether the four drawn
 blocks ran extracted or as schematics.
 
@@ -33,16 +34,16 @@ blocks ran extracted or as schematics.
        practical sizes, so start-up within 200 ns fails.
      - Base current of 10 units (0.20 mA) and core pairs in weak inversion. The stand-in of the first loop-gain
        bench is replaced by the real tank side (V4).
-     - Rows startup and startup_loop_gain at every corner with both coils (CI, schematic with estimated wiring). The loop gain misses
+     - Rows startup and startup_loop_gain at every corner with both coils (CI, extracted). The loop gain misses
        1.1 at fast_hot with the unshielded coil and is listed as pending.
    * - R3
      - serious
      - With its gates on the tank common mode and its well on VTUNE, the varactor never accumulates at typ or
        slow_cold and inverts at the swing trough.
      - Gates coupled through MIM and biased at VTUNE through rppd, source, drain and n-well on VSS.
-     - Bench varactor_tune (``signoff/varactor.toml``, extracted): 53.2 to 89.4 fF a side from VTUNE 0.2 to
-       1.0 V at typ, Q of 31.5 to 33.0 at 0.2 V and 12.8 to 13.5 at 1.0 V over the three corners. Rows
-       band_tuning, band_step and band_top (CI, schematic with estimated wiring).
+     - Bench varactor_tune (``signoff/varactor.toml``, extracted): 53.7 to 89.8 fF differential from VTUNE 0.2 to
+       1.0 V at typ, Q of 31.9 to 33.5 at 0.2 V and 12.9 to 13.6 at 1.0 V over the three corners. Rows
+       band_tuning, band_step and band_top (CI, extracted).
    * - R4
      - serious
      - One LSB is 15 to 30 mV and the detector's rectification drop scales with nkT/q, so with a fixed
@@ -131,7 +132,7 @@ blocks ran extracted or as schematics.
      - Closed by V2: the varactor runs the RF model, as twelve single-finger devices a side with an n-well tap
        ring round every gate.
      - Bench varactor_tune (``signoff/varactor.toml``, extracted, typ): Q of 32.3 and 13.1 at VTUNE 0.2 and
-       1.0 V. Rows band_tuning and band_bottom (CI, schematic with estimated wiring).
+       1.0 V. Rows band_tuning and band_bottom (CI, extracted).
    * - N3
      - moderate
      - The band bank's switch nodes settle in about 5 ns when a bit turns on and 100 to 140 ns when it turns
@@ -140,7 +141,7 @@ blocks ran extracted or as schematics.
        bit 2, 8 and 5 ns after bits 1 and 0, 4 ns after a bit that only turns on), after a start kick near
        the final swing. Points of 16 and later 12 ns read from 6.5 ns after the change came first, and read
        the step at code 16 0.25% high (1.236% against 0.985% at slow_cold, unshielded).
-     - Row band_step (CI, schematic with estimated wiring); the runs are in the design failures.
+     - Row band_step (CI, extracted); the runs are in the design failures.
    * - V1
      - moderate
      - The seven leaf schematics held no wires: every device connected by net labels alone, so the pictures
@@ -160,7 +161,7 @@ blocks ran extracted or as schematics.
        The core pairs keep the RF model too, since it moves their loop gain by 5%. The bank switches keep the
        default model (0.6% on a band edge).
      - Bench varactor_tune (``signoff/varactor.toml``, extracted); rows band_bottom, band_top and band_tuning
-       (CI, schematic with estimated wiring); the record in the design failures.
+       (CI, extracted); the record in the design failures.
    * - V3
      - serious
      - One base current must give a code-0 loop gain of at least 1.1 with the unshielded coil at the bottom of
@@ -169,7 +170,7 @@ blocks ran extracted or as schematics.
      - The band is set by the extraction (pairs of 50 um, no fixed MIM), and the trim point of each corner
        comes from a small-signal sweep of the extracted tank side. The base stays at 10 units, because the
        shielded coil's code-0 swing sets it.
-     - Rows trimmed_swing, function_typ and startup (CI, schematic with estimated wiring). The code-0 loop gain stays under 1.1 at
+     - Rows trimmed_swing, function_typ and startup (CI, extracted). The code-0 loop gain stays under 1.1 at
        fast_hot with the unshielded coil and is listed as pending with three attempts.
    * - V4
      - serious
@@ -208,3 +209,61 @@ blocks ran extracted or as schematics.
      - Two synchroniser stages before the edge detector. DONE now comes 27 clocks after START is first
        sampled.
      - Directed sequencer testbench (``make test``) checks DONE at 27 clocks.
+   * - L1
+     - serious
+     - Band bank: each bit's switch nodes run the whole array to its drivers, so bit 0 carries 16.7 fF of wiring
+       against one 15 fF MIM and bit 4 51 fF against sixteen. The off-state weights are not binary, and the
+       extraction's steps alternate, 1.29% from code 7 to 8 and 0.65% from 8 to 9 (slow_cold, unshielded).
+     - Not repaired. A redraw with a pull-down and a pull-up at every slice made the weights nearly binary
+       (largest step 1.08 times the mean against 1.86, bench band_bank_codes, extracted, typ) but cut the
+       off-state Q from 67.6 to 17.0 and multiplied the extraction's devices by 2.5, so it was not adopted
+       (design failures). Grouped pull-ups are the next attempt.
+     - band_step in CI on the extraction, and bench band_bank_codes (``signoff/band_bank.toml``). Listed as
+       pending.
+   * - L2
+     - serious
+     - Tail DAC: one 0.6 um VSS trunk with its pin at the top, about 34 ohm to the lowest row, and a block of
+       153 x 384 um with 32 dummy units. With resistance extracted tail_ratio reads 7.38% at fast_hot, code 0.
+     - Redrawn at 135 x 267 um with a metal5 VSS mesh and its pin at the middle, the sensed and reference
+       units at the centroid, dummies at the row ends only and the replica beside the follower. Compensation
+       1.0 pF with 15.8 kohm from VC to DB, with the loop broken at the amplifier's input gates.
+     - tail_ratio in ``signoff/tail_dac.toml`` (CI, extracted, capacitance): 0.53, -0.82 and 3.64% at code 0.
+       With resistance extracted, run once: 1.13, -0.27 and 4.29% at typ, slow_cold and fast_hot.
+       dac_loop_stability and bias_startup in CI.
+   * - L3
+     - serious
+     - Single vias in tank paths: the bank about 42 ohm a side a slice, the core 5.6 ohm from P to its drains
+       and 26 ohm to the pair gates, the varactor about 3.75 ohm a side. A capacitance-only extraction never
+       shows them. With resistance extracted band_bank_q reads 33.0, 27.7 and 36.1 (limit 40) and core_gm is
+       2% lower.
+     - Via arrays and wider straps in the core (1.3 and 6.8 ohm) and the varactor (92 via3 and via4 a side).
+       The bank's tank paths were redrawn with the slices of L1 and are not adopted, so band_bank_q with
+       resistance stays under 40.
+     - One run each with parasitics = "rc" in copies of the block configurations: core_gm 1.690, 1.898 and
+       1.535 mS (capacitance only 1.704, 1.913 and 1.547), varactor Q at typ 30.5 and 11.9 at 0.2 and 1.0 V
+       (capacitance only 32.7 and 13.2). The bank is listed as pending.
+   * - L4
+     - moderate
+     - Antennas are not checked by signoff: the core pair's gates sit on about 960 um² of TopMetal1 over
+       6.5 um² of gate with no diode, and the varactor's gates on a 26 um Metal5 plate.
+     - None yet.
+     - Listed as pending: the kit's antenna ratios, measured by the project's rule script.
+   * - C1
+     - serious
+     - CI took 522 CPU-minutes on the schematics, and the extraction costs 2.3 times as much a time point. The
+       varactor's 24 devices under the kit's RF card take seven to nine times the time points.
+     - The models configuration runs the extraction of the drawn blocks. Trap integration in every
+       oscillator deck (half the time points of gear on the varactor's channel network, and 0.64% less
+       frequency error), a smaller tail DAC (77 extracted devices from 209), 100 ps noise steps in start-up,
+       shorter band windows and shared static bit buffers. No varactor geometry keeps its tuning and Q with
+       fewer points (design failures).
+     - ``time`` on .ci/run and each bench's CPU in the README. The budget of 300 CPU-minutes is not met and
+       is listed as pending.
+   * - B1
+     - serious
+     - The start-up bench reported t90 = 106.6 ns as met at tt, 1.08 V, 85 C with the unshielded coil, where
+       the final swing is 1.4 mV: nothing had started.
+     - A run whose final swing has not grown to 30 times the noise before enable and to 50 mV, drifts by more
+       than 5% or runs outside 1.8 to 3.2 GHz prints no time and fails.
+     - That crossing in ``crossings/crossings.toml`` (crossings record): the swing holds at 6.2 mV on the
+       extraction and the run fails. Listed as pending with startup_loop_gain.

@@ -1,87 +1,77 @@
-Rows on the extraction
-======================
+Extraction runs outside CI
+==========================
 
-CI runs the rows of ``signoff/rictanktrim.toml`` on the schematics of the drawn blocks, with their wiring
-estimated as 90 fF a side (``spice/tank_wiring_schematic.spice``). ``make extracted-rows`` runs the same rows
-on the extraction (``extracted/rictanktrim.toml``): signoff's extraction of the core, tail DAC, varactor and
-band bank, with the fingers of each transistor joined into the schematic's multi-finger device by
-``layout/merge_fingers.py`` (``make extracted``), and 30 fF a side for the wiring between the blocks
-(``spice/tank_wiring_extracted.spice``). Its runs take 1.5 to 2 times the CPU of the schematic's (a band run
-32 to 56 min against 19 to 24 in CI, a decision run 23 to 29 against 11 to 13), so the whole of it does not
-fit CI's time.
+CI runs every transistor row of ``signoff/rictanktrim.toml`` on signoff's capacitance-only extraction of the
+core, tail DAC, varactor and band bank, with the fingers of each transistor joined into the schematic's
+multi-finger device (``make extracted``) and 30 fF a side for the wiring between the blocks
+(``spice/tank_wiring_extracted.spice``). Those figures are in the README. This record keeps the extracted runs
+that CI does not make: wire and via resistance, the bank's bit weights and the integration method.
 
-The whole of ``make extracted-rows`` has not been run yet. The figures below come from single benches of this
-revision run with ``signoff sim`` on that configuration's netlists (the extracted blocks and the 30 fF
-estimate); the trim bench and the points not listed were not run on the extraction.
+Resistance extracted
+--------------------
+
+Magic's capacitance-only extraction leaves out wire and via resistance. Each drawn block was run once with
+``parasitics = "rc"`` in a copy of its own configuration under ``build/`` (``signoff run``, its own row at the
+three corners). The figures are for the present layouts, except where a row says otherwise.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench and row
+   * - Block and figure
      - Limit
      - typ
      - slow_cold
      - fast_hot
-   * - loopgain, startup_loop_gain (unsh., PGS)
-     - at least 1.1
-     - 1.133, 1.411
-     - 1.217, 1.503
-     - 1.087 (unmet), 1.365
-   * - loopgain, small-signal frequency at band 31 and VTUNE 1.0 V (unsh., PGS)
+   * - vco_core, core_gm, capacitance only
+     - at least 1.46 mS
+     - 1.704
+     - 1.913
+     - 1.547
+   * - vco_core, core_gm, with resistance
+     - at least 1.46 mS
+     - 1.690
+     - 1.898
+     - 1.535
+   * - varactor, Q at VTUNE 0.2 and 1.0 V, capacitance only (varactor_tune)
      - reported
-     - 2.2376, 2.2338 GHz
-     - 2.1923, 2.1887 GHz
-     - 2.2866, 2.2825 GHz
-   * - dac_loop, dac_loop_stability (codes 0 and 31)
-     - at least 45 deg
-     - 61.7, 62.4
-     - 60.1, 60.1
-     - 49.2, 61.3
-   * - bias_startup
-     - at most 1000 ns
-     - 258.5 ns
-     - 582.5 ns
-     - 134.5 ns
-   * - startup, unsh.
-     - at most 200 ns
-     - not run
-     - not run
-     - 181.7 ns (final swing 90.6 mV)
-   * - band, unsh.: bottom, top, largest step, smallest tuning
-     - 2.30 GHz, 2.60 GHz, 1.2%, 2%
-     - 2.245 GHz, 2.776 GHz, 1.219% (unmet), 3.168%
-     - 2.206 GHz, 2.762 GHz, 1.289% (unmet), 2.944%
-     - 2.294 GHz, 2.785 GHz, 1.129%, 3.095%
-   * - band, PGS: bottom, top, largest step, smallest tuning
-     - 2.30 GHz, 2.60 GHz, 1.2%, 2%
-     - 2.248 GHz, 2.765 GHz, 1.169%, 3.055%
-     - 2.205 GHz, 2.740 GHz, 1.218% (unmet), 2.794%
-     - 2.293 GHz, 2.772 GHz, 1.075%, 3.057%
-   * - decision, decision_settling (PGS)
-     - at most 0.5 mV
-     - 1.82 mV (unmet)
-     - 1.50 mV (unmet)
-     - 0.27 mV
+     - 32.7, 13.2
+     - 33.5, 13.6
+     - 31.9, 12.9
+   * - varactor, Q at VTUNE 0.2 and 1.0 V, with resistance
+     - reported
+     - 30.5, 11.9
+     - 31.2, 12.2
+     - 29.7, 11.5
+   * - tail_dac, tail_ratio at codes 0 and 31, with resistance
+     - -5 to 5%
+     - 1.13, 0.96
+     - -0.27, -0.38
+     - 4.29, 2.04
+   * - band_bank, band_bank_q, with resistance (the layout in use; the run of design review L3, not repeated)
+     - at least 40
+     - 33.0 (unmet)
+     - 27.7 (unmet)
+     - 36.1 (unmet)
 
-The band runs at fast_hot and those with the shielded coil were stopped unfinished, to leave the machine to a
-CI run. The band sits higher on this extraction than on the schematics with 90 fF: with the unshielded coil
-the bottom is 2.246 GHz against 2.209 GHz at typ and 2.206 GHz against 2.166 GHz at slow_cold. The 90 fF
-estimate was set against Magic's own extraction, where every finger of the core's RF pairs is simulated as a device of its own, with more gate capacitance than
-the kit's model of one 10-finger device. The small-signal frequency at band 31 and VTUNE 1.0 V at fast_hot
-(2.287 GHz unshielded) is within 0.6% of the 2.30 GHz limit on the band bottom, and the oscillation comes out
-about 0.6% above the small-signal figure at slow_cold, so the band bottom at fast_hot has no margin on this
-extraction. This is listed as pending.
+Before the via arrays of this revision, core_gm with resistance was 1.671, 1.879 and 1.516 mS, the varactor's
+Q at typ 28.0 and 11.0, and the old tail DAC's tail_ratio 4.69, 3.54 and 7.38% at code 0 (7.38% unmet). The
+band bank's redraw with a bias network in every slice read 58.2, 46.1 and 63.3 with resistance, but was not
+adopted (design failures).
 
-The band figures on the extraction come from the present band deck (commit da77967, ``signoff sim
-extracted/rictanktrim.toml band``, six runs at once, 32 to 56 min each; the earlier deck gave 1.265 and 1.322%
-at typ and slow_cold with the unshielded coil). They are not settled: the steps alternate around every code
-whose step turns a bit off, for instance 0.99% from code 1 to 2 and 0.49% from 2 to 3, 1.17% from 3 to 4 and
-0.68% from 4 to 5, 1.29% from 7 to 8 and 0.65% from 8 to 9 at slow_cold (unshielded, VTUNE 0.2 V), where
-binary weights would make the two steps of each pair about equal (bit 1 less bit 0, then bit 0; bit 2 less
-bits 1 and 0, then bit 0). The code read just after a bit turns off is still low, as on the schematic
-before the bench waited for the bank: the drawn wiring of each bit's
-switch nodes to its drivers at the end of the array adds capacitance behind the 150 kohm bias resistors, so
-the waits that settle the schematic are short on the extraction. The largest step on the extraction is
-therefore smaller than these figures but not known yet; the waits must be measured on the extraction before
-the band_step row can be judged there (pending list, band_step_extracted). The band bottom at fast_hot,
-2.294 GHz with the unshielded coil and 2.293 GHz with the shielded one, is 0.3% below its 2.30 GHz limit.
+Bank weights
+------------
+
+Bench band_bank_codes (``signoff sim signoff/band_bank.toml band_bank_codes``, extracted) gives the bank's
+differential capacitance at every code at 2.45 GHz and the largest and smallest step against the mean step.
+On the bank in use the largest step, from code 7 to 8, is 1.861, 1.801 and 1.937 times the mean at typ,
+slow_cold and fast_hot, and the smallest 0.576, 0.594 and 0.554 times. Binary weights give 1. The wiring of
+each bit's switch nodes to its drivers at the end of the array adds capacitance in proportion to the array's
+length, not to the bit's slices, which is why band_step on the extraction stays on the pending list.
+
+Integration method
+------------------
+
+A kicked start of the tank side (typ, shielded coil, extracted, 60 ns, the frequency over 40 periods from
+40 ns) read 2.2359 GHz with gear at a 10 ps maximum step, 2.2468 GHz with trap at 10 ps and 2.2503 GHz with
+trap at 2 ps. The oscillator decks integrate with trap at 10 ps (20 ps in start-up), which reads the frequency
+about 0.15% low.

@@ -107,12 +107,11 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 
 | Command | What it does |
 |---|---|
-| `make` | netlists from the xschem schematics, GDS of the drawn blocks from their Magic scripts, and the sequencer compiled for ngspice's d_cosim |
+| `make` | netlists from the xschem schematics, GDS of the drawn blocks from their Magic scripts, their extraction with the fingers joined, and the sequencer compiled for ngspice's d_cosim |
 | `make rules` | the project's own LU.b and wide-line spacing measure on every GDS |
 | `make crossings` | block benches at the crossings of the ranges, outside CI (record in `doc/crossings.rst`) |
-| `make extracted-rows` | the rows of the models configuration on the extraction of the drawn blocks, outside CI (record in `doc/extracted.rst`) |
 | `make run` | the whole-circuit trim at typical with the shielded coil, 27 min in the CI run of commit 9fb0981 beside seven other runs; prints the chosen code, swing and power |
-| `make test` | the project's own tests: coil model, directed sequencer testbench, rule measure and bus-loop phase margin |
+| `make test` | the project's own tests: coil model, directed sequencer testbench, rule measure, finger joining, bank code bench and bus-loop phase margin |
 | `bash .ci/run` | build, tests, `signoff run` on every configuration in `signoff/`, and the pending list |
 
 Tools used from the machine: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, the IHP
@@ -149,20 +148,18 @@ layers out, and `layout/resistor_layers.py` adds them to the GDS.
 | Block | Size | Arrangement |
 |---|---|---|
 | vco_core | 106 x 46 um | each pair device as two 5-finger units in A B B A order with dummies, halves mirrored, VBN replica below |
-| tail_dac | 153 x 384 um | 7 x 7 common-centroid array of 20 um / 2 um units with a ring of dummies, amplifier rows and the 8.4 pF compensation MIM above |
+| tail_dac | 135 x 267 um | 6 x 8 array of 20 um / 2 um units with the sensed and reference units at its centre and dummies at the row ends, a Metal5 VSS mesh with its pin at the middle, amplifier rows and the 1.0 pF Miller MIM |
 | varactor | 69 x 45 um | twelve single-finger PMOS a side, each gate in its own n-well tap ring |
 | band_bank | 176 x 42 um | 31 identical slices in one array, ordered 4 ... 3 2 2 1 0 1 2 2 3 ... 4, bit drivers at the end |
 
 Each drawn block has a configuration of kind analog, `signoff/CELL.toml`, with zero DRC errors in the PDK's
-KLayout deck, an LVS match and one row on its extraction at the three corners. In CI the rows of
-`signoff/rictanktrim.toml` run on the schematics, with the tank wiring of the drawn blocks as an estimate of
-90 fF a side (`spice/tank_wiring_schematic.spice`), sized so that the band bottom matches a small-signal sweep
-of Magic's extraction of the tank side. `make extracted-rows` runs the same rows on the extraction, with the
-fingers of each transistor joined into the schematic's multi-finger device (`make extracted`,
-`layout/merge_fingers.py`), at 1.5 to 2 times the CPU; it has not been run whole, and the benches run on it are
-recorded in `doc/extracted.rst`. Both stand in `signoff/pending`. `make rules` measures
-two PDK rules of its own on each GDS: every N+ area outside an n-well within 20 um of a contacted substrate tie
-(LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
+KLayout deck, an LVS match and one row on its extraction at the three corners. The rows of
+`signoff/rictanktrim.toml` run on the same extraction, capacitance only, with the fingers of each transistor
+joined into the schematic's multi-finger device (`make extracted`, `layout/merge_fingers.py`), and 30 fF a
+side for the wiring between the blocks (`spice/tank_wiring_extracted.spice`). Runs with resistance extracted,
+made once outside CI, are recorded in `doc/extracted.rst`. `make rules` measures two PDK rules of its own on
+each GDS: every N+ area outside an n-well within 20 um of a contacted substrate tie (LU.b), and the space
+beside wide lines on Metal1 to Metal5 and TopMetal2.
 
 ![vco_core](doc/layout_vco_core.png)
 ![tail_dac](doc/layout_tail_dac.png)
@@ -175,9 +172,8 @@ two PDK rules of its own on each GDS: every N+ area outside an n-well within 20 
 |---|---|
 | xschem | leaf cells, drawn by hand except band_bank, which `band_bank.py` writes |
 | layout | Magic scripts of the drawn blocks, the project's own rule script and the finger-joining script for the extraction |
-| extracted | the configuration that runs the rows on the extraction (make extracted-rows) |
 | crossings | the configuration of the block benches at the crossings of the ranges (make crossings) |
-| spice | the coil model, the tank side (`vco`), the macro (`rictanktrim`) and the two tank-wiring estimates, hand-written |
+| spice | the coil model, the tank side (`vco`), the macro (`rictanktrim`) and the estimate of the wiring between the drawn blocks, hand-written |
 | rtl | the sequencer and its d_cosim wrapper |
 | bench | ngspice decks of the rows and of the blocks |
 | model | the Python model, so far the coil and tank Q |

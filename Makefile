@@ -32,9 +32,11 @@ build/xschem/%.spice: xschem/%.sch
 layout: $(LAYOUTS)
 
 # one Magic script a drawn cell, run in the output folder; it writes CELL.gds there
+# Magic exits 0 when its script stops on an error, so the old GDS goes first and the new one is checked
 # Magic leaves the resistor marker layers out, so they are added afterwards
 build/gds/%.gds: layout/%.tcl layout/procs/drawing.tcl layout/resistor_layers.py $(VENV)/.done
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "no $@ written"; tail -20 $(@D)/$*.log; exit 1; }
 	$(PYTHON) layout/resistor_layers.py $@

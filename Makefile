@@ -11,7 +11,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 JOINED := $(DRAWN:%=build/merged/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/rictanktrim.toml
-RUN_MINUTES := 25
+RUN_MINUTES := 60
 
 .PHONY: all netlists layout extracted rules cosim run test signoff crossings clean
 

@@ -68,8 +68,10 @@ ikick p m pulse(0 20u 12n 100p 100p 1n 1)
 
 * Trapezoidal integration in this deck (the configuration's options say gear, and a later .option wins): it
 * leaves the oscillation undamped and halved the CPU time of the slowest run, with the trimmed swing within
-* 1.2 mV and the code unchanged against gear where the decision was not on the trip (doc/design_failures.rst).
-.option method=trap
+* 1.2 mV and the code unchanged against gear where the decision was not on the trip. reltol 2e-3 takes 27%
+* fewer time points on the extraction with the swing within 0.1%, which the run at slow_cold with the
+* shielded coil needs to fit CI (design failures).
+.option method=trap reltol=2e-3
 
 .control
 save p m tail0 tail1 tail2 tail3 tail4 done outp outm vdd vdd#branch

@@ -42,6 +42,11 @@ Corners
      - 1.2 V
      - 27 C
      - wcs
+   * - typ_hot_low
+     - tt
+     - 1.08 V
+     - 85 C
+     - typical
 
 slow_cold and fast_hot are the CI corners and are kept for reference. The HBT corner follows the resistors at
 the first three corners and is typical at the last two. It has no effect, because the macro contains no HBT.
@@ -54,8 +59,8 @@ deck and log, in ``build/signoff/crossings``. The configuration is kept outside 
 not run it. ``make crossings JOBS=2`` limits the number of simulations run at once. The last line printed is
 the verdict, and make exits non-zero when a row misses.
 
-The long benches (band, trim, startup, bias_startup and dac_loop) are not run at the crossings, and neither is
-a mismatch draw.
+The long benches (band, trim, bias_startup and dac_loop) are not run at the crossings, and neither is a
+mismatch draw. The start-up bench runs at typ_hot_low alone, with the unshielded coil.
 
 Results
 -------
@@ -231,3 +236,13 @@ which still meets its own limit of 1.46 mS). At fast_mos_slow_rc the fast transi
 resistance. The shielded coil meets the row at every crossing, with 1.286 or more. The loop gain stays above 1
 at every crossing, and whether start-up within 200 ns holds there is decided by the startup bench, which was
 not run at the crossings. The miss is not mended.
+
+Start-up at typical transistors, low supply and heat
+----------------------------------------------------
+
+At tt, 1.08 V and 85 C with the unshielded coil the tail code 0 leaves the core close to a loop gain of one.
+The start-up bench, run once on this revision's extraction (``signoff sim crossings/crossings.toml startup
+--corner typ_hot_low --at pgs=0``), ends with a swing of 16.3 mV that is still falling, 32% below the window
+before it, at 2.222 GHz. That is not a start, and the bench prints no time, so the row fails there. It is the
+same shortfall as the code-0 loop gain at fast_hot and stands in the pending list with it. The corner was not
+run through the whole of ``make crossings``.

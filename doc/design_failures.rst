@@ -417,8 +417,8 @@ times the noise swing before enable and at least 50 mV, where the pairs begin to
 within 5% over the last 50 ns and it runs between 1.8 and 3.2 GHz. A first version compared the final swing
 with the swing 2 to 12 ns after enable, which the shielded coil at fast_hot has already grown by then (8.1 mV,
 against 224 mV at the end), and failed that start. At the crossing on the extraction (``signoff sim
-crossings/crossings.toml startup --corner typ_hot_low --at pgs=0``, first version of the check) the swing holds
-at 6.2 mV at 2.231 GHz, a tank held just above a loop gain of one, and the run fails.
+crossings/crossings.toml startup --corner typ_hot_low --at pgs=0``) the swing is 16.3 mV at the end and
+falling, 32% below the window before it, and the run fails.
 
 Gear reading the frequency low
 ------------------------------
@@ -485,3 +485,14 @@ band run on it had not finished its first sweep after 59 CPU-minutes. Not adopte
 each group of adjacent slices of a bit, pull-downs per slice), tried once on a copy of the schematic netlist
 at typ, gave an off-state Q of 49.9 but weights of 5.22 to 5.80 fF a slice. The bank keeps its drawn layout,
 and band_step on the extraction stays on the pending list.
+
+CI over its limit on the extraction
+-----------------------------------
+With every transistor row on the extraction, the CI run of commit d1378d8 on a clean clone took 622 CPU-minutes
+and 7262 s, over CI's limit of 7200 s. The trim runs took 31 to 89 min each, the band runs 25 to 42 min, the
+decision runs 25 to 28 min and the start-up runs 5 to 8 min. The rows' order starts the trim runs only when the
+band runs free their cores, so the trim at slow_cold with the shielded coil (89 min) started 32 min in and
+ended last, alone. Two changes followed, neither measured in a whole CI run: the trim deck runs at reltol
+2e-3 (the first 150 ns of that trim run at reltol 1e-3 and 2e-3, one ngspice each on the CI run's netlists: 69,492 and 50,773 time points, 999 and 801 s, the peak differential swing at 130 to 150 ns 872.1 and 871.9 mV), and CI runs the models configuration with a quarter more simulations than cores, so
+that the trim runs start sooner. A schedule of that run's measured times gives about 107 min for the second
+change alone and 80 to 90 min with both.

@@ -257,13 +257,14 @@ blocks ran extracted or as schematics.
        frequency error), a smaller tail DAC (77 extracted devices from 209), 100 ps noise steps in start-up,
        shorter band windows and shared static bit buffers. No varactor geometry keeps its tuning and Q with
        fewer points (design failures).
-     - ``time`` on .ci/run and each bench's CPU in the README. The budget of 300 CPU-minutes is not met and
-       is listed as pending.
+     - ``time`` on .ci/run and each bench's CPU in the README. The CI run of commit d1378d8 on the extraction
+       took 622 CPU-minutes and 7262 s, over the budget and over CI's limit; the trim deck then moved to
+       reltol 2e-3 and CI to a quarter more runs than cores (design failures). Listed as pending.
    * - B1
      - serious
      - The start-up bench reported t90 = 106.6 ns as met at tt, 1.08 V, 85 C with the unshielded coil, where
        the final swing is 1.4 mV: nothing had started.
      - A run whose final swing has not grown to 30 times the noise before enable and to 50 mV, drifts by more
        than 5% or runs outside 1.8 to 3.2 GHz prints no time and fails.
-     - That crossing in ``crossings/crossings.toml`` (crossings record): the swing holds at 6.2 mV on the
-       extraction and the run fails. Listed as pending with startup_loop_gain.
+     - That crossing in ``crossings/crossings.toml`` (crossings record): on the extraction the swing is 16.3 mV at
+       the end and falling, and the run fails. Listed as pending with startup_loop_gain.

@@ -57,46 +57,57 @@ rectification drop over temperature, so the threshold is set by VREF and one res
 
 ## Results
 
-The rows of `signoff/rictanktrim.toml` run on the schematics with the estimated tank wiring (see Layout), in
-the CI run of commit 9fb0981 on a clean clone (the project's own rows startup_loop_gain and
-decision_settling included). The drawn blocks' own rows run on their extraction in their analog
-configurations. unsh. is the unshielded coil (pgs 0), PGS the patterned ground shield coil (pgs 1).
-The trim runs set the band near 2.30 GHz on the unshielded coil and 2.60 GHz on the shielded one, from a
-small-signal sweep of the extracted tank side; on the schematic the shielded point sits about 1% higher.
+Every row of `signoff/rictanktrim.toml` runs on the extraction of the drawn blocks (core, tail DAC, varactor
+and band bank, capacitance only, with the fingers of each transistor joined), with the detector, comparator
+and buffer from their schematics and 30 fF a side of wiring between the blocks. The figures below come from
+the CI run of commit d1378d8 on a clean clone with an empty HOME. The drawn blocks' own rows run on the same
+extraction in their analog configurations. unsh. is the unshielded coil (pgs 0), PGS the patterned ground
+shield coil (pgs 1). The trim runs set the band near 2.30 GHz on the unshielded coil and 2.60 GHz on the
+shielded one, from a small-signal sweep of the extracted tank side.
 
-| Row | Limit | typ | slow_cold | fast_hot | Run |
+| Row | Limit | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | tank Q at 2.44 GHz (model) | reported | 6.95 unsh., 9.38 PGS | | | `python3 -m model.tank` |
-| startup, 90% of final swing after EN, code 0 | at most 200 ns | 160.0 unsh., 61.0 PGS | 157.2 unsh., 95.3 PGS | 207.0 unsh. (unmet), 43.4 PGS | bench startup |
-| startup_loop_gain, code 0, band 31, VTUNE 1.0 V | at least 1.1 | 1.089 unsh. (unmet), 1.347 PGS | 1.170 unsh., 1.435 PGS | 1.046 unsh. (unmet), 1.304 PGS | bench loopgain |
-| band_bottom, lowest frequency | at most 2.30 GHz | 2.208 unsh., 2.212 PGS | 2.166 unsh., 2.167 PGS | 2.253 unsh., 2.258 PGS | bench band |
-| band_top, highest frequency | at least 2.60 GHz | 2.759 unsh., 2.744 PGS | 2.739 unsh., 2.715 PGS | 2.770 unsh., 2.754 PGS | bench band |
-| band_step, largest adjacent step | at most 1.2% | 0.898 unsh., 0.854 PGS | 0.985 unsh., 0.945 PGS | 0.820 unsh., 0.783 PGS | bench band |
-| band_tuning, smallest tuning of a code | at least 2% | 3.329 unsh., 3.184 PGS | 3.107 unsh., 2.914 PGS | 3.465 unsh., 3.156 PGS | bench band |
-| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 395.9 mV unsh. (code 8), 1.61 mW; 406.5 mV PGS (code 1), 1.45 mW | 401.8 mV unsh. (code 8); 406.4 mV PGS (code 1) | 390.0 mV unsh. (code 9); 398.3 mV PGS (code 1) | bench trim |
-| dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 69.7, 73.0 | 61.2, 70.7 | 66.4, 66.7 | bench dac_loop |
-| bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 256.5 | 579.8 | 169.5 | bench bias_startup |
-| decision_settling, DET less REP at the decision after code 16 to 8, PGS | at most 0.5 mV | 1.737 (unmet) | 1.677 (unmet) | 0.305 | bench decision |
+| startup, 90% of final swing after EN, code 0 | at most 200 ns | 90.5 unsh., 43.6 PGS | 111.4 unsh., 70.9 PGS | 82.2 unsh., 29.6 PGS | startup |
+| startup_loop_gain, code 0, band 31, VTUNE 1.0 V | at least 1.1 | 1.130 unsh., 1.407 PGS | 1.214 unsh., 1.498 PGS | 1.085 unsh. (unmet), 1.360 PGS | loopgain |
+| band_bottom, lowest frequency | at most 2.30 GHz | 2.249 unsh., 2.249 PGS | 2.208 unsh., 2.205 PGS | 2.295 unsh., 2.293 PGS | band |
+| band_top, highest frequency | at least 2.60 GHz | 2.767 unsh., 2.762 PGS | 2.752 unsh., 2.735 PGS | 2.786 unsh., 2.769 PGS | band |
+| band_step, largest adjacent step | at most 1.2% | 1.268 unsh. (unmet), 1.219 PGS (unmet) | 1.302 unsh. (unmet), 1.203 PGS (unmet) | 1.127 unsh., 1.068 PGS | band |
+| band_tuning, smallest tuning of a code | at least 2% | 3.104 unsh., 3.007 PGS | 2.885 unsh., 2.745 PGS | 3.222 unsh., 3.117 PGS | band |
+| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 409.8 mV unsh. (code 8), 1.61 mW; 372.2 mV PGS (code 0), 1.42 mW | 385.0 mV unsh. (code 7); 376.2 mV PGS (code 0) | 407.3 mV unsh. (code 9); 407.7 mV PGS (code 1) | trim |
+| dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 77.0, 72.3 | 85.9, 85.0 | 62.1, 57.6 | dac_loop |
+| bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 329.6 | 499.5 | 228.5 | bias_startup |
+| decision_settling, DET less REP at the decision after code 16 to 8, PGS | at most 0.5 mV | 2.30 (unmet) | 0.72 (unmet) | 1.84 (unmet) | decision |
 | agreement, trim_code, trim_swing | | not built yet | | | pending |
 | logic_bench, logic_reset, flow rows | | not built yet | | | pending |
 | phase noise (stretch) | at most -105 dBc/Hz | not built yet | | | |
 
-Some of the same rows on the extraction of the drawn blocks are in `doc/extracted.rst`.
+The start-up at fast_hot with the unshielded coil meets its 200 ns with the redrawn tail DAC, although the
+code-0 loop gain there is still under 1.1: the DAC's Miller-compensated bus loop lets the tail current
+overshoot for about 100 ns after EN, which speeds the start. The band bottom at fast_hot lies 0.2 to 0.3%
+under its limit, short of a 1% margin. The band steps on the extraction exceed 1.2% at typ and slow_cold
+because the bank's drawn bit weights are not binary (design review L1). Each unmet figure stands in
+`signoff/pending` with its reason.
 
-Drawn blocks, extracted, in their analog configurations:
+Drawn blocks, extracted, in their analog configurations (same CI run):
 
 | Row | Limit | typ | slow_cold | fast_hot | Configuration |
 |---|---|---|---|---|---|
-| core_gm, negative conductance at 2.25 GHz and 0.2 mA | at least 1.46 mS | 1.704 | 1.913 | 1.548 | signoff/vco_core.toml |
+| core_gm, negative conductance at 2.25 GHz and 0.2 mA | at least 1.46 mS | 1.704 | 1.913 | 1.547 | signoff/vco_core.toml |
 | tail_ratio, tail current against (10 + code) x IREF, codes 0 and 31 | -5 to 5% | 0.53, 0.46 | -0.82, -0.82 | 3.64, 1.57 | signoff/tail_dac.toml |
-| varactor_tune, bottom code tuning, small-signal | at least 2% | 2.87 | 2.83 | 2.88 | signoff/varactor.toml |
+| varactor_tune, bottom code tuning, small-signal | at least 2% | 2.86 | 2.82 | 2.87 | signoff/varactor.toml |
 | band_bank_q, bank Q with every bit on at 2.3 GHz | at least 40 | 67.9 | 52.5 | 73.5 | signoff/band_bank.toml |
 
+With wire and via resistance extracted, which CI does not run, core_gm is 0.8% lower and the bank's Q is under
+40 (`doc/extracted.rst`). The planted faults: the base current source with 4 units in place of 10 takes
+tail_ratio to about -60% at code 0 (signoff/tail_dac.toml), and the core PMOS gate on its own drain fails LVS
+(signoff/vco_core.toml).
+
 Trip amplitude of the detector and comparator over 20 fixed mismatch seeds (bench trip, shielded coil,
-2.60 GHz, schematic, run once with `signoff sim ... trip --samples 20`): 404.8 to 415.2 mV (mean 410.3,
-standard deviation 3.8) at typ, 399.6 to 410.0 mV (406.4, 3.7) at slow_cold, and 405.5 to 420.9 mV (413.9,
-4.5) at fast_hot (all 20 draws; an earlier run there was stopped after 15). The bench resolves the
-trip only to the 5 mV step of its ramp between decisions, which is part of the spread.
+2.60 GHz, schematic, run once with `signoff sim ... trip --samples 20` before the extraction ran in CI):
+404.8 to 415.2 mV (mean 410.3, standard deviation 3.8) at typ, 399.6 to 410.0 mV (406.4, 3.7) at slow_cold,
+and 405.5 to 420.9 mV (413.9, 4.5) at fast_hot. The bench resolves the trip only to the 5 mV step of its
+ramp between decisions, which is part of the spread.
 
 ## Verification
 
@@ -110,7 +121,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 | `make` | netlists from the xschem schematics, GDS of the drawn blocks from their Magic scripts, their extraction with the fingers joined, and the sequencer compiled for ngspice's d_cosim |
 | `make rules` | the project's own LU.b and wide-line spacing measure on every GDS |
 | `make crossings` | block benches at the crossings of the ranges, outside CI (record in `doc/crossings.rst`) |
-| `make run` | the whole-circuit trim at typical with the shielded coil, 27 min in the CI run of commit 9fb0981 beside seven other runs; prints the chosen code, swing and power |
+| `make run` | the whole-circuit trim at typical with the shielded coil, on the extraction, 61 min in the CI run of commit d1378d8 beside seven other runs; prints the chosen code, swing and power |
 | `make test` | the project's own tests: coil model, directed sequencer testbench, rule measure, finger joining, bank code bench and bus-loop phase margin |
 | `bash .ci/run` | build, tests, `signoff run` on every configuration in `signoff/`, and the pending list |
 
@@ -118,25 +129,22 @@ Tools used from the machine: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLa
 SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`. The first build installs pytest and
 the klayout module into `build/venv`.
 
-| Bench | Deck | Runs | Wall time per run in the CI run of commit 9fb0981 |
+| Bench | Deck | Runs | CPU per run in the CI run of commit d1378d8 |
 |---|---|---|---|
-| trim | bench/trim.spice | 6 (3 corners, 2 coils) | 19 to 21 min at fast_hot, 23 to 27 at typ, 25 to 31 at slow_cold |
-| band | bench/band.spice | 6 | 19 to 24 min |
-| decision | bench/decision.spice | 3 (shielded coil) | 12 min |
-| startup | bench/startup.spice | 6 | 4 to 6 min |
+| trim | bench/trim.spice | 6 (3 corners, 2 coils) | 31 to 89 min (89 at slow_cold with the shielded coil) |
+| band | bench/band.spice | 6 | 25 to 42 min |
+| decision | bench/decision.spice | 3 (shielded coil) | 25 to 28 min |
+| startup | bench/startup.spice | 6 | 5.3 to 8.1 min |
 | dac_loop, loopgain, bias_startup | | 6, 6, 3 | under 1 min |
 
 Each run is one single-threaded ngspice process, with up to eight sharing the 8 cores, so the wall time of a
-run is close to its CPU time; the times are read from the run folders' file times. The CI run of commit
-9fb0981 on a clean clone with an empty HOME took 3422 s, 57 minutes, against the 30 minutes aimed at and
-inside CI's limit of 120; the models configuration took 3334 s of it. The trim runs for the unshielded and
-shielded coil at slow_cold and fast_hot start only when the band runs free their cores, about 20 minutes in
-(the rows' order), and the slow_cold run with the shielded coil ends last. The band deck of this revision
-waits after each code step until the bank has settled (runs in `doc/design_failures.rst`), 458 ns a VTUNE
-in place of 444 ns; the CI run of commit 9d956ef, with the earlier band deck, took 3238 s, that of commit
-8b0fd32 6077 s, and the remote CI of the last landing passed in 5753 s. Every configuration but the models
-one passed; every miss of the models configuration, and the planted base-current fault, whose row already
-fails without it, are on the pending list.
+run is close to its CPU time; the times are read from the run folders' file times. The CI run of commit d1378d8 on a clean clone with an
+empty HOME took 622 CPU-minutes (`time` on .ci/run) and 7262 s of wall time, against a budget of 300
+CPU-minutes, the 30 minutes aimed at and CI's limit of 120 minutes, which it exceeded by a minute. The rows'
+order starts the trim runs only when the band runs free their cores, and the run at slow_cold with the
+shielded coil ended last, alone. After that run the trim deck moved to reltol 2e-3 and CI runs a quarter
+more simulations than cores, which that run's schedule puts at 80 to 90 minutes of wall time. Neither was
+measured in a whole CI run, and the CPU budget stands in `signoff/pending`.
 
 ## Layout
 

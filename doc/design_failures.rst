@@ -483,8 +483,18 @@ but the 62 pull-ups cut the bank's off-state Q from 67.6 to 17.0 at typ (band_ba
 to the tank's loss at code 0. The extraction grew from 163 devices and 723 capacitors to 413 and 3712, and a
 band run on it had not finished its first sweep after 59 CPU-minutes. Not adopted. Grouped pull-ups (one for
 each group of adjacent slices of a bit, pull-downs per slice), tried once on a copy of the schematic netlist
-at typ, gave an off-state Q of 49.9 but weights of 5.22 to 5.80 fF a slice. The bank keeps its drawn layout,
-and band_step on the extraction stays on the pending list.
+at typ, gave an off-state Q of 49.9 but weights of 5.22 to 5.80 fF a slice.
+
+The third attempt kept one bias network a bit and moved the slices instead. The old order was symmetric about
+the LSB, and every bit's SA and SB tracks started at the far end of the array. With the MSB's sixteen slices
+farthest from the drivers and the LSB beside them, and each track starting at its bit's first slice, a bit's
+tracks pass about as many slices as it holds. That alone took the largest step from 1.86 to 1.51 times the
+mean (typ). The lower bits stayed light, because the wiring at their drivers is a larger share of their few
+units, so their unit capacitors were made larger: sides of 3.37, 3.26, 3.19, 3.16 and 3.16 um for bits 0 to 4
+against 3.1 um for all, chosen with band_bank_codes on the extraction. At the old 4.4 um slice pitch the larger
+units failed TM1.b (TopMetal1 space 1.64 um), so the pitch is 4.64 um. The largest step is now 1.089, 1.082 and
+1.148 times the mean at typ, slow_cold and fast_hot, the bank has the same 25 devices after joining, and
+band_bank_q reads 49.7 to 69.5 against 52.5 to 73.5.
 
 CI over its limit on the extraction
 -----------------------------------

@@ -214,12 +214,13 @@ blocks ran extracted or as schematics.
      - Band bank: each bit's switch nodes run the whole array to its drivers, so bit 0 carries 16.7 fF of wiring
        against one 15 fF MIM and bit 4 51 fF against sixteen. The off-state weights are not binary, and the
        extraction's steps alternate, 1.29% from code 7 to 8 and 0.65% from 8 to 9 (slow_cold, unshielded).
-     - Not repaired. A redraw with a pull-down and a pull-up at every slice made the weights nearly binary
-       (largest step 1.08 times the mean against 1.86, bench band_bank_codes, extracted, typ) but cut the
-       off-state Q from 67.6 to 17.0 and multiplied the extraction's devices by 2.5, so it was not adopted
-       (design failures). Grouped pull-ups are the next attempt.
-     - band_step in CI on the extraction, and bench band_bank_codes (``signoff/band_bank.toml``). Listed as
-       pending.
+     - Slices ordered from the MSB, farthest from the drivers, to the LSB beside them, each bit's tracks
+       starting at its first slice, and larger unit capacitors for the lower bits (3.37 to 3.16 um a side
+       against 3.1) at a 4.64 um pitch. A pull-down and pull-up at every slice also made the weights binary
+       but cut the off-state Q from 67.6 to 17.0, and grouped pull-ups did not (design failures).
+     - Bench band_bank_codes (``signoff/band_bank.toml``, extracted): largest step 1.089, 1.082 and 1.148
+       times the mean at typ, slow_cold and fast_hot, against 1.86 at typ before. band_step in CI on the
+       extraction.
    * - L2
      - serious
      - Tail DAC: one 0.6 um VSS trunk with its pin at the top, about 34 ohm to the lowest row, and a block of

@@ -1,13 +1,16 @@
 # device sizes as in the schematic
-set unit_cap  {w 3.1 l 3.1}
+# square unit capacitor side of each bit; the lower bits' are larger because their drivers' wiring is a larger
+# share of their few units and makes them light when off (bench band_bank_codes)
+set unit_side {0 3.37 1 3.26 2 3.19 3 3.16 4 3.16}
 set switch    {w 4.5 l 0.13 nf 1}
 set pulldown  {w 0.3 l 0.13 nf 1}
 set inverter_n {w 0.3 l 0.13 nf 1}
 set inverter_p {w 0.6 l 0.13 nf 1}
 set pull_res  {w 0.5 l 10 nx 5}
 
-# slice order along the array, symmetric about the LSB
-set order [concat [lrepeat 8 4] [lrepeat 4 3] {2 2 1 0 1 2 2} [lrepeat 4 3] [lrepeat 8 4]]
+# slice order along the array, MSB far from the drivers and LSB next to them, so that each bit's switch node
+# tracks run past about as many slices as the bit holds and every bit sees the same wiring per unit capacitor
+set order [concat [lrepeat 16 4] [lrepeat 8 3] [lrepeat 4 2] [lrepeat 2 1] {0}]
 
 cellname rename (UNNAMED) band_bank
 load band_bank
@@ -43,13 +46,13 @@ proc sb_y {bit} {return [expr {-3.5 - 1.2 * $bit}]}
 proc b_y {bit} {return [expr {-3.0 - 0.5 * $bit}]}
 
 # slice: P-side capacitor, switch, M-side capacitor
-set pitch 4.4
+set pitch 4.64
 set cap_y 12.5
 set island_y 9.3
 set strip [expr {([size $switch l] + 0.38) / 2.0}]
 # with no top contact the generator centres the cell, so its bottom gate pad sits 0.095 um higher
 set gate_y [expr {-[size $switch w] / 2.0 - 0.125}]
-set cap_half [expr {[size $unit_cap w] / 2.0 + 0.6}]
+set cap_half [expr {[dict get $unit_side 0] / 2.0 + 0.6}]
 set count [llength $order]
 set array_w [expr {$count * $pitch}]
 
@@ -57,8 +60,9 @@ set index 0
 foreach bit $order {
     set x [expr {($index + 0.5) * $pitch}]
     place sw$index sg13_lv_nmos $x 0 [list w [size $switch w] l [size $switch l] nf 1 topc 0 botc 1 guard 0 viasrc 0 viadrn 0]
-    place ca$index cap_cmim $x $cap_y [list w [size $unit_cap w] l [size $unit_cap l]]
-    place cb$index cap_cmim $x [expr {-$cap_y}] [list w [size $unit_cap w] l [size $unit_cap l]]
+    set side [dict get $unit_side $bit]
+    place ca$index cap_cmim $x $cap_y [list w $side l $side]
+    place cb$index cap_cmim $x [expr {-$cap_y}] [list w $side l $side]
 
     # top plates down to the switch, SA on the left strip and SB on the right
     # the strips stay in metal1 with one via each, because full metal2 strips couple SA to SB across the open switch
@@ -190,11 +194,12 @@ foreach bit {0 1 2 3 4} {
     cut via3 $x_sa [expr {$res_y - $head}]
 }
 
-# tracks from the array to each column: SA and SB in metal3, bit lines in metal1
+# tracks from each bit's first slice to its column: SA and SB in metal3, bit lines in metal1
 foreach bit {0 1 2 3 4} {
     set xc [expr {$first + $bit * $column}]
-    rect metal3 0.3 [expr {[sa_y $bit] - 0.1}] [expr {$xc - 0.445 + 0.25}] [expr {[sa_y $bit] + 0.1}]
-    rect metal3 0.3 [expr {[sb_y $bit] - 0.1}] [expr {$xc - 1.96 + 0.25}] [expr {[sb_y $bit] + 0.1}]
+    set start [expr {[lsearch $order $bit] * $pitch + 0.3}]
+    rect metal3 $start [expr {[sa_y $bit] - 0.1}] [expr {$xc - 0.445 + 0.25}] [expr {[sa_y $bit] + 0.1}]
+    rect metal3 $start [expr {[sb_y $bit] - 0.1}] [expr {$xc - 1.96 + 0.25}] [expr {[sb_y $bit] + 0.1}]
     rect metal1 0.3 [expr {[b_y $bit] - 0.125}] [expr {$xc + 0.2 + 0.25}] [expr {[b_y $bit] + 0.125}]
     label_at B$bit metal1 0.6 [b_y $bit]
 }

@@ -5,8 +5,12 @@ devices, each with its own model instance (and under rfmode=1 its own non-quasi-
 model describes a multi-finger device by w, l and ng. This script writes the extraction with the fingers of
 each schematic transistor joined into one instance with the schematic's ng: w is the sum of the finger
 widths, and ad, as, pd and ps are the sums of the fingers' own extracted junctions on each terminal. Every
-other line (the wiring capacitors, MIMs, resistor segments, and devices that the schematic does not hold,
-such as shorted dummies) is copied unchanged.
+other line (the wiring capacitors, MIMs, resistor segments, and devices that the schematic does not hold) is
+copied unchanged, except shorted dummies (all four terminals on one net), which carry no signal and are left out.
+
+A schematic device with m=N (identical copies, such as the varactor's single fingers or a band bit's slices)
+takes N times its ng fingers and is written with m=N: w and the junctions are those of one copy, the totals
+divided by N.
 
 A group of parallel fingers (same model, gate, bulk, source and drain nets, length, finger width and
 rfmode) is joined only when the schematic holds devices on the same nets whose fingers add up to the same
@@ -66,14 +70,13 @@ def schematic_groups(path):
         if not found:
             continue
         name, nets, model, params = found
-        if params.get("m", "1") != "1":
-            raise SystemExit(f"{path}: {name} has m={params['m']}, which this script does not join")
         fingers = int(params.get("ng", "1"))
-        groups[key(nets, model, params, number(params["w"]) / fingers)].append((nets, fingers))
+        copies = int(params.get("m", "1"))
+        groups[key(nets, model, params, number(params["w"]) / fingers)].append((nets, fingers, copies))
     return groups
 
 
-def joined(name, nets, model, fingers, rfmode):
+def joined(name, nets, model, fingers, rfmode, copies):
     """One instance for the fingers, with the schematic's terminal order."""
     spelled = {net.lower(): net for net in fingers[0][1]}  # the extraction's spelling of each net
     drain, gate, source, bulk = (spelled[net.lower()] for net in nets)
@@ -84,11 +87,13 @@ def joined(name, nets, model, fingers, rfmode):
         totals["pd"] += number(params["pd" if same else "ps"])
         totals["as"] += number(params["as" if same else "ad"])
         totals["ps"] += number(params["ps" if same else "pd"])
-    width = sum(number(params["w"]) for *_, params in fingers)
+    width = sum(number(params["w"]) for *_, params in fingers) / copies
+    each = {side: total / copies for side, total in totals.items()}
     length = fingers[0][3]["l"]
-    text = (f"{name} {drain} {gate} {source} {bulk} {model} ad={totals['ad']:.6g} pd={totals['pd']:.6g} "
-            f"as={totals['as']:.6g} ps={totals['ps']:.6g} w={width:.6g} l={length} ng={len(fingers)} pre_layout=0")
-    return text + (f" rfmode={rfmode}" if rfmode != "0" else "")
+    text = (f"{name} {drain} {gate} {source} {bulk} {model} ad={each['ad']:.6g} pd={each['pd']:.6g} "
+            f"as={each['as']:.6g} ps={each['ps']:.6g} w={width:.6g} l={length} ng={len(fingers) // copies} pre_layout=0")
+    text += f" rfmode={rfmode}" if rfmode != "0" else ""
+    return text + (f" m={copies}" if copies > 1 else "")
 
 
 def main(extracted, schematic, out):
@@ -104,25 +109,32 @@ def main(extracted, schematic, out):
     replaced, written, errors = {}, 0, []
     for group, devices in wanted.items():
         have = fingers.get(group, [])
-        need = sum(count for _, count in devices)
+        need = sum(count * copies for _, count, copies in devices)
         if len(have) != need:
             errors.append(f"{group[0]} on {sorted(group[1])} gate {group[2]}: the schematic has {need} fingers, "
                           f"the extraction {len(have)}")
             continue
         start = 0
-        for nets, count in devices:
-            part = have[start:start + count]
-            start += count
-            replaced[part[0][0]] = joined(part[0][0], nets, group[0], part, group[6])
+        for nets, count, copies in devices:
+            part = have[start:start + count * copies]
+            start += count * copies
+            replaced[part[0][0]] = joined(part[0][0], nets, group[0], part, group[6], copies)
             for finger in part[1:]:
                 replaced[finger[0]] = None
             written += 1
+    dummies = 0
+    for group, devices in fingers.items():
+        if group not in wanted and len({net.lower() for net in devices[0][1]}) == 1:
+            for finger in devices:
+                replaced[finger[0]] = None
+                dummies += 1
     if errors:
         raise SystemExit(f"{extracted}: fingers that do not add up to the schematic's devices:\n  " + "\n  ".join(errors))
 
     with open(out, "w") as stream:
         stream.write(f"* written by layout/merge_fingers.py from {extracted}: the fingers of each schematic transistor\n"
-                     f"* joined into one instance with the schematic's ng; all else as Magic extracted it\n")
+                     f"* joined into one instance with the schematic's ng and m, shorted dummies left out; all else as Magic\n"
+                     f"* extracted it\n")
         for line in lines:
             found = device(line)
             if found and found[0] in replaced:
@@ -130,8 +142,9 @@ def main(extracted, schematic, out):
                     stream.write(replaced[found[0]] + "\n")
             else:
                 stream.write(line + "\n")
-    kept = sum(len(group) for group in fingers.values()) - sum(1 for text in replaced.values() if text is None) - written
-    print(f"{out}: {written} transistors from {written + sum(1 for text in replaced.values() if text is None)} fingers; "
+    dropped = sum(1 for text in replaced.values() if text is None)
+    kept = sum(len(group) for group in fingers.values()) - dropped - written
+    print(f"{out}: {written} transistors from {written + dropped - dummies} fingers; {dummies} shorted dummies left out; "
           f"{kept} extracted devices kept as they were")
 
 

@@ -47,7 +47,13 @@ def test_other_lines_are_kept(tmp_path):
     text = out.read_text()
     assert "Cw0 A B 1.5e-15" in text
     assert "X5 A VDD cap_cmim l=10u w=10u" in text
-    assert [nets for nets, _ in devices(out)].count(["VSS"] * 4) == 1
+
+
+def test_shorted_dummy_is_left_out(tmp_path):
+    done, out = join(tmp_path, "schematic.spice")
+    assert done.returncode == 0, done.stderr
+    assert [nets for nets, _ in devices(out)].count(["VSS"] * 4) == 0
+    assert "1 shorted dummies left out" in done.stdout
 
 
 def test_two_devices_of_two_fingers(tmp_path):
@@ -56,6 +62,19 @@ def test_two_devices_of_two_fingers(tmp_path):
     joined = [params for nets, params in devices(out) if nets[1] in ("G", "g")]
     assert [params["ng"] for params in joined] == ["2", "2"]
     assert sum(float(params["ad"]) for params in joined) == pytest.approx(19e-12)
+
+
+def test_four_copies_become_one_device_with_m(tmp_path):
+    done, out = join(tmp_path, "schematic_copies.spice")
+    assert done.returncode == 0, done.stderr
+    joined = [params for nets, params in devices(out) if nets[1] in ("G", "g")]
+    assert len(joined) == 1
+    params = joined[0]
+    assert params["m"] == "4" and params["ng"] == "1"
+    assert float(params["w"]) == pytest.approx(5e-6)
+    # one copy's share of the four fingers' junctions
+    assert float(params["ad"]) == pytest.approx(19e-12 / 4)
+    assert float(params["ps"]) == pytest.approx(36e-6 / 4)
 
 
 def test_a_finger_count_that_does_not_add_up_fails(tmp_path):

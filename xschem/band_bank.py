@@ -4,7 +4,8 @@
 from pathlib import Path
 
 BITS = 5
-SLICE_CAP = "w=3.1e-6 l=3.1e-6"
+# unit side of each bit, larger for the lower bits whose drivers' wiring makes them light when off
+UNIT_SIDE = {0: 3.37, 1: 3.26, 2: 3.19, 3: 3.16, 4: 3.16}
 SWITCH = "l=0.13u w=4.5u ng=1"
 PULL_DOWN = "l=0.13u w=0.3u ng=1"
 INVERTER_N = "l=0.13u w=0.3u ng=1"
@@ -48,10 +49,10 @@ def note(x, y, text, flip=0):
     lines.append(f"T {{{text}}} {x} {y} 0 {flip} 0.2 0.2 {{}}")
 
 
-def mos(kind, name, x, y, size):
+def mos(kind, name, x, y, size, copies=1):
     """Place a transistor with its gate on the left; return its pins."""
     lines.append(f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 "
-                 f"{{name={name} {size} m=1 model=sg13_lv_{kind} spiceprefix=X}}")
+                 f"{{name={name} {size} m={copies} model=sg13_lv_{kind} spiceprefix=X}}")
     top, bottom = ("S", "D") if kind == "pmos" else ("D", "S")
     return {top: (x + 20, y - 30), "G": (x - 20, y), bottom: (x + 20, y + 30), "B": (x + 20, y)}
 
@@ -63,8 +64,9 @@ def two_terminal(symbol, name, x, y, attributes, rotation=0):
     return (first, second) if rotation == 0 else (second, first)
 
 
-def mim(name, x, y, rotation=0):
-    return two_terminal("cap_cmim", name, x, y, f"model=cap_cmim {SLICE_CAP} m=1 spiceprefix=X", rotation)
+def mim(name, x, y, side, rotation=0):
+    size = f"w={side}e-6 l={side}e-6"
+    return two_terminal("cap_cmim", name, x, y, f"model=cap_cmim {size} m=1 spiceprefix=X", rotation)
 
 
 def pull_down(name, x):
@@ -98,10 +100,11 @@ for bit in range(BITS):
     if count == 1:
         names = ("C1", "C2", "M1")
     else:
-        names = (f"CA{bit}[{count - 1}:0]", f"CB{bit}[{count - 1}:0]", f"MS{bit}[{count - 1}:0]")
-    cap_a = mim(names[0], x, P_BUS + 30, rotation=2)
-    switch = mos("nmos", names[2], x - 20, P_BUS + 140, SWITCH)
-    cap_b = mim(names[1], x, M_BUS - 30)
+        names = (f"CA{bit}[{count - 1}:0]", f"CB{bit}[{count - 1}:0]", f"MS{bit}")
+    cap_a = mim(names[0], x, P_BUS + 30, UNIT_SIDE[bit], rotation=2)
+    # one switch a slice, all on the bit's nodes, so copies (m) and not instances
+    switch = mos("nmos", names[2], x - 20, P_BUS + 140, SWITCH, count)
+    cap_b = mim(names[1], x, M_BUS - 30, UNIT_SIDE[bit])
     wire(cap_a[1], (x, P_BUS))
     wire(cap_a[0], switch["D"])
     wire(switch["S"], cap_b[0])
@@ -111,8 +114,8 @@ for bit in range(BITS):
     label(x + 20, switch["B"][1], "VSS", 1)
     slices = "1 slice" if count == 1 else f"{count} slices"
     note(x - 60, P_BUS - 60, f"bit {bit}, {slices}")
-    note(x + 20, P_BUS + 40, "unit, 7.4 fF on")
-    note(x - 20, M_BUS - 40, "unit, 7.4 fF on", 1)
+    note(x + 20, P_BUS + 40, f"unit, {UNIT_SIDE[bit]} um")
+    note(x - 20, M_BUS - 40, f"unit, {UNIT_SIDE[bit]} um", 1)
     note(x - 70, P_BUS + 150, "q 50 at 2.3 GHz", 1)
 
     # switch nodes out to their drivers

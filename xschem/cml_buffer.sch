@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} -110 -40 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 0 0 1 {name=M2 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 110 -40 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 70 60 0 0 {name=l9 sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 130 0 0 {name=M10[29:0] w=20u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 130 0 0 {name=M10 w=20u l=2u ng=4 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -800 480 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} -760 410 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} -760 350 0 1 {name=l11 sig_type=std_logic lab=OUTP}

@@ -48,18 +48,18 @@ N 520 -120 400 -120 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -90 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_wire.sym} -300 -40 0 1 {name=l1 sig_type=std_logic lab=GP}
 C {sg13g2_pr/rppd.sym} -150 -120 2 1 {name=R1 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} -180 40 0 0 {name=M1[11:0] l=0.3u w=5u ng=1 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} -180 40 0 0 {name=M1 l=0.3u w=5u ng=1 m=12 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 300 -90 0 0 {name=C2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_wire.sym} 300 -40 0 0 {name=l2 sig_type=std_logic lab=GM}
 C {sg13g2_pr/rppd.sym} 150 -120 2 0 {name=R2 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 180 40 0 1 {name=M2[11:0] l=0.3u w=5u ng=1 m=1 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 180 40 0 1 {name=M2 l=0.3u w=5u ng=1 m=12 rfmode=1 model=sg13_lv_pmos spiceprefix=X}
 T {26u mim, about 4x the varactor} -315 -25 0 1 0.2 0.2 {}
 T {about 50k, bias only} -130 -70 0 0 0.2 0.2 {}
-T {rf model, 12 single fingers:
+T {rf model, m=12 single fingers:
 loss grows with l and ng,
 tuning falls below 0.3u} -330 100 0 0 0.2 0.2 {}
 T {26u mim, about 4x the varactor} 315 -25 0 0 0.2 0.2 {}
 T {about 50k, bias only} 130 -70 0 1 0.2 0.2 {}
-T {rf model, 12 single fingers:
+T {rf model, m=12 single fingers:
 loss grows with l and ng,
 tuning falls below 0.3u} 330 100 0 1 0.2 0.2 {}

@@ -158,12 +158,14 @@ layers out, and `layout/resistor_layers.py` adds them to the GDS.
 | vco_core | 106 x 46 um | each pair device as two 5-finger units in A B B A order with dummies, halves mirrored, VBN replica below |
 | tail_dac | 135 x 267 um | 6 x 8 array of 20 um / 2 um units with the sensed and reference units at its centre and dummies at the row ends, a Metal5 VSS mesh with its pin at the middle, amplifier rows and the 1.0 pF Miller MIM |
 | varactor | 69 x 45 um | twelve single-finger PMOS a side, each gate in its own n-well tap ring |
-| band_bank | 176 x 42 um | 31 identical slices in one array, ordered 4 ... 3 2 2 1 0 1 2 2 3 ... 4, bit drivers at the end |
+| band_bank | 183 x 42 um | 31 slices in one array, sixteen of bit 4 farthest from the bit drivers and bit 0 beside them, each bit's switch-node tracks starting at its first slice, unit MIMs of 3.37 um a side for bit 0 down to 3.16 um for bits 3 and 4 |
 
 Each drawn block has a configuration of kind analog, `signoff/CELL.toml`, with zero DRC errors in the PDK's
 KLayout deck, an LVS match and one row on its extraction at the three corners. The rows of
 `signoff/rictanktrim.toml` run on the same extraction, capacitance only, with the fingers of each transistor
-joined into the schematic's multi-finger device (`make extracted`, `layout/merge_fingers.py`), and 30 fF a
+joined into the schematic's multi-finger device, identical copies joined into one device with m as the
+schematic draws them (the varactor's fingers, a bank bit's switches) and shorted dummies left out (`make
+extracted`, `layout/merge_fingers.py`), and 30 fF a
 side for the wiring between the blocks (`spice/tank_wiring_extracted.spice`). Runs with resistance extracted,
 made once outside CI, are recorded in `doc/extracted.rst`. `make rules` measures two PDK rules of its own on
 each GDS: every N+ area outside an n-well within 20 um of a contacted substrate tie (LU.b), and the space

@@ -496,6 +496,31 @@ units failed TM1.b (TopMetal1 space 1.64 um), so the pitch is 4.64 um. The large
 1.148 times the mean at typ, slow_cold and fast_hot, the bank has the same 25 devices after joining, and
 band_bank_q reads 49.7 to 69.5 against 52.5 to 73.5.
 
+Band deck time points
+---------------------
+The first 75 ns of the band deck (typ, shielded coil, six codes, one ngspice each on the extraction) took
+23,817 time points and 367 s, with 22% of the points rejected. Joining the parallel copies on the same nets
+into one kit device with m (the varactor's 24 single fingers into two devices, a bank bit's switches, the
+buffer's 30 tail units, the core's 8 shorted dummies left out) left the points unchanged and cut the time to
+273 s, since the work is in evaluating the devices. trtol 20 in place of 7 then took 15,200 points and 173 s.
+Against a reference at reltol 1e-4 (and another at a 2 ps maximum step, which agreed to 0.002%), the deck read
+the six frequencies 0.12% low before and 0.16% low after, and every step within 0.015%. trtol 40 took 12,392
+points and read 0.19% low, and was not taken. A larger chgtol (1e-13) and abstol (1e-9) changed nothing, and
+xmu 0.45 moved the steps by up to 0.2%. A whole band run at typ took 18 and 25 min against 38 and 50 min before
+(unshielded and shielded, signoff sim beside six other runs).
+
+Co-simulated sequencer in the trim deck
+---------------------------------------
+In the first 150 ns of the trim deck (typ, shielded coil) trtol 20, 40 and 100 all took 45,828 time points, so
+the truncation error does not set the step there. With the sequencer, its bridges and d_cosim taken out and the
+code held by sources (same code 16 from 80 ns) the run took 19,591 points, with d_cosim's irreversible flag
+cleared 21,999 (but the sequencer then never runs), and with the sequencer's outputs left unconnected 65,978.
+Larger bridge delays, a 4096-entry input queue and the varactor on the kit's quasi-static card changed the count
+by under 4%, and input thresholds of 0.4 and 0.6 VDD in place of 0.5 took 51,963. The steps are 1 to 5 ps through every cycle of the tank while d_cosim runs, against 4 to 10 ps
+without it, so the whole-circuit trim costs two to three times the time points of the same circuit with its
+code held. Nothing in the deck was changed for it. The trim runs take 35 to 50 min each at typ, and they are
+most of CI's CPU (cpu_budget in the pending list).
+
 CI over its limit on the extraction
 -----------------------------------
 With every transistor row on the extraction, the CI run of commit d1378d8 on a clean clone took 622 CPU-minutes
@@ -505,4 +530,6 @@ band runs free their cores, so the trim at slow_cold with the shielded coil (89 
 ended last, alone. Two changes followed, neither measured in a whole CI run: the trim deck runs at reltol
 2e-3 (the first 150 ns of that trim run at reltol 1e-3 and 2e-3, one ngspice each on the CI run's netlists: 69,492 and 50,773 time points, 999 and 801 s, the peak differential swing at 130 to 150 ns 872.1 and 871.9 mV), and CI runs the models configuration with a quarter more simulations than cores, so
 that the trim runs start sooner. A schedule of that run's measured times gives about 107 min for the second
-change alone and 80 to 90 min with both.
+change alone and 80 to 90 min with both. The CI run of commit c0a5fd7, with both changes,
+parallel copies joined and trtol 20, took 582 CPU-minutes and 6399 s, not the 80 to 90 min of the schedule: the
+trim at slow_cold with the shielded coil took 98 min of wall time, started 8 min in and ended last, alone.

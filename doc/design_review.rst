@@ -220,7 +220,8 @@ blocks ran extracted or as schematics.
        but cut the off-state Q from 67.6 to 17.0, and grouped pull-ups did not (design failures).
      - Bench band_bank_codes (``signoff/band_bank.toml``, extracted): largest step 1.089, 1.082 and 1.148
        times the mean at typ, slow_cold and fast_hot, against 1.86 at typ before. band_step in CI on the
-       extraction.
+       extraction: largest steps 1.053 and 1.098% at typ, 0.907 and 0.922% at slow_cold, 0.874 and 0.890% at
+       fast_hot (CI run of commit c0a5fd7, unshielded and shielded coil).
    * - L2
      - serious
      - Tail DAC: one 0.6 um VSS trunk with its pin at the top, about 34 ohm to the lowest row, and a block of
@@ -260,7 +261,10 @@ blocks ran extracted or as schematics.
        fewer points (design failures).
      - ``time`` on .ci/run and each bench's CPU in the README. The CI run of commit d1378d8 on the extraction
        took 622 CPU-minutes and 7262 s, over the budget and over CI's limit; the trim deck then moved to
-       reltol 2e-3 and CI to a quarter more runs than cores (design failures). Listed as pending.
+       reltol 2e-3 and CI to a quarter more runs than cores. Parallel copies joined with m and trtol 20 then
+       halved the band runs, but the co-simulated sequencer holds the trim deck's steps at 1 to 5 ps and trtol
+       does not move them (design failures). The CI run of commit c0a5fd7 took 582 CPU-minutes and 6399 s. Listed
+       as pending.
    * - B1
      - serious
      - The start-up bench reported t90 = 106.6 ns as met at tt, 1.08 V, 85 C with the unshielded coil, where

@@ -47,26 +47,27 @@ three corners). The figures are for the present layouts, except where a row says
      - 1.13, 0.96
      - -0.27, -0.38
      - 4.29, 2.04
-   * - band_bank, band_bank_q, with resistance (the layout in use; the run of design review L3, not repeated)
+   * - band_bank, band_bank_q, with resistance (the bank with its slices ordered from the MSB, run once)
      - at least 40
-     - 33.0 (unmet)
-     - 27.7 (unmet)
-     - 36.1 (unmet)
+     - 31.2 (unmet)
+     - 26.2 (unmet)
+     - 34.1 (unmet)
 
 Before the via arrays of this revision, core_gm with resistance was 1.671, 1.879 and 1.516 mS, the varactor's
 Q at typ 28.0 and 11.0, and the old tail DAC's tail_ratio 4.69, 3.54 and 7.38% at code 0 (7.38% unmet). The
 band bank's redraw with a bias network in every slice read 58.2, 46.1 and 63.3 with resistance, but was not
-adopted (design failures).
+adopted (design failures). The bank before its slices were reordered read 33.0, 27.7 and 36.1.
 
 Bank weights
 ------------
 
 Bench band_bank_codes (``signoff sim signoff/band_bank.toml band_bank_codes``, extracted) gives the bank's
 differential capacitance at every code at 2.45 GHz and the largest and smallest step against the mean step.
-On the bank in use the largest step, from code 7 to 8, is 1.861, 1.801 and 1.937 times the mean at typ,
-slow_cold and fast_hot, and the smallest 0.576, 0.594 and 0.554 times. Binary weights give 1. The wiring of
-each bit's switch nodes to its drivers at the end of the array adds capacitance in proportion to the array's
-length, not to the bit's slices, which is why band_step on the extraction stays on the pending list.
+Binary weights give 1. On the bank in use the largest step is 1.089, 1.082 and 1.148 times the mean at typ,
+slow_cold and fast_hot, and the smallest 0.73, 0.71 and 0.76 times. With the slices in the old symmetric order,
+every track starting at the far end of the array and equal units, the largest step (code 7 to 8) was 1.861,
+1.801 and 1.937 times the mean, because each bit's switch-node wiring grew with the array's length rather than
+with the bit's slices.
 
 Integration method
 ------------------
@@ -74,4 +75,6 @@ Integration method
 A kicked start of the tank side (typ, shielded coil, extracted, 60 ns, the frequency over 40 periods from
 40 ns) read 2.2359 GHz with gear at a 10 ps maximum step, 2.2468 GHz with trap at 10 ps and 2.2503 GHz with
 trap at 2 ps. The oscillator decks integrate with trap at 10 ps (20 ps in start-up), which reads the frequency
-about 0.15% low.
+about 0.15% low. They also run at trtol 20, against 7 by default. On the first 75 ns of the band deck (typ,
+shielded coil) that read six codes 0.16% low in place of 0.12% against a run at reltol 1e-4, with every step
+within 0.015%, and took 173 s in place of 273 s (design failures).

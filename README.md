@@ -60,33 +60,36 @@ rectification drop over temperature, so the threshold is set by VREF and one res
 Every row of `signoff/rictanktrim.toml` runs on the extraction of the drawn blocks (core, tail DAC, varactor
 and band bank, capacitance only, with the fingers of each transistor joined), with the detector, comparator
 and buffer from their schematics and 30 fF a side of wiring between the blocks. The figures below come from
-the CI run of commit d1378d8 on a clean clone with an empty HOME. The drawn blocks' own rows run on the same
+the CI run of commit c0a5fd7 on a clean clone with an empty HOME. The drawn blocks' own rows run on the same
 extraction in their analog configurations. unsh. is the unshielded coil (pgs 0), PGS the patterned ground
 shield coil (pgs 1). The trim runs set the band near 2.30 GHz on the unshielded coil and 2.60 GHz on the
-shielded one, from a small-signal sweep of the extracted tank side.
+shielded one, from a small-signal sweep of the extracted tank side made with the bank before its slices were
+reordered. The redrawn bank puts those points 0.2 to 0.9% lower, and the sweep is not rerun yet
+(`signoff/pending`).
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | tank Q at 2.44 GHz (model) | reported | 6.95 unsh., 9.38 PGS | | | `python3 -m model.tank` |
-| startup, 90% of final swing after EN, code 0 | at most 200 ns | 90.5 unsh., 43.6 PGS | 111.4 unsh., 70.9 PGS | 82.2 unsh., 29.6 PGS | startup |
-| startup_loop_gain, code 0, band 31, VTUNE 1.0 V | at least 1.1 | 1.130 unsh., 1.407 PGS | 1.214 unsh., 1.498 PGS | 1.085 unsh. (unmet), 1.360 PGS | loopgain |
-| band_bottom, lowest frequency | at most 2.30 GHz | 2.249 unsh., 2.249 PGS | 2.208 unsh., 2.205 PGS | 2.295 unsh., 2.293 PGS | band |
-| band_top, highest frequency | at least 2.60 GHz | 2.767 unsh., 2.762 PGS | 2.752 unsh., 2.735 PGS | 2.786 unsh., 2.769 PGS | band |
-| band_step, largest adjacent step | at most 1.2% | 1.268 unsh. (unmet), 1.219 PGS (unmet) | 1.302 unsh. (unmet), 1.203 PGS (unmet) | 1.127 unsh., 1.068 PGS | band |
-| band_tuning, smallest tuning of a code | at least 2% | 3.104 unsh., 3.007 PGS | 2.885 unsh., 2.745 PGS | 3.222 unsh., 3.117 PGS | band |
-| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 409.8 mV unsh. (code 8), 1.61 mW; 372.2 mV PGS (code 0), 1.42 mW | 385.0 mV unsh. (code 7); 376.2 mV PGS (code 0) | 407.3 mV unsh. (code 9); 407.7 mV PGS (code 1) | trim |
+| startup, 90% of final swing after EN, code 0 | at most 200 ns | 98.9 unsh., 49.7 PGS | 120.2 unsh., 76.7 PGS | 86.5 unsh., 32.0 PGS | startup |
+| startup_loop_gain, code 0, band 31, VTUNE 1.0 V | at least 1.1 | 1.112 unsh., 1.379 PGS | 1.194 unsh., 1.467 PGS | 1.069 unsh. (unmet), 1.335 PGS | loopgain |
+| band_bottom, lowest frequency | at most 2.30 GHz | 2.224 unsh., 2.223 PGS | 2.182 unsh., 2.179 PGS | 2.270 unsh., 2.268 PGS | band |
+| band_top, highest frequency | at least 2.60 GHz | 2.763 unsh., 2.759 PGS | 2.748 unsh., 2.732 PGS | 2.781 unsh., 2.765 PGS | band |
+| band_step, largest adjacent step | at most 1.2% | 1.053 unsh., 1.098 PGS | 0.907 unsh., 0.922 PGS | 0.874 unsh., 0.890 PGS | band |
+| band_tuning, smallest tuning of a code | at least 2% | 3.017 unsh., 2.960 PGS | 2.804 unsh., 2.708 PGS | 3.178 unsh., 3.054 PGS | band |
+| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 404.0 mV unsh. (code 8), 1.61 mW; 370.7 mV PGS (code 0), 1.42 mW | 405.6 mV unsh. (code 8); 374.8 mV PGS (code 0) | 402.0 mV unsh. (code 9); 405.6 mV PGS (code 1) | trim |
 | dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 77.0, 72.3 | 85.9, 85.0 | 62.1, 57.6 | dac_loop |
-| bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 329.6 | 499.5 | 228.5 | bias_startup |
-| decision_settling, DET less REP at the decision after code 16 to 8, PGS | at most 0.5 mV | 2.30 (unmet) | 0.72 (unmet) | 1.84 (unmet) | decision |
+| bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 329.2 | 499.2 | 228.5 | bias_startup |
+| decision_settling, DET less REP at the decision after code 16 to 8, PGS | at most 0.5 mV | 2.30 (unmet) | 0.71 (unmet) | 1.83 (unmet) | decision |
 | agreement, trim_code, trim_swing | | not built yet | | | pending |
 | logic_bench, logic_reset, flow rows | | not built yet | | | pending |
 | phase noise (stretch) | at most -105 dBc/Hz | not built yet | | | |
 
 The start-up at fast_hot with the unshielded coil meets its 200 ns with the redrawn tail DAC, although the
 code-0 loop gain there is still under 1.1: the DAC's Miller-compensated bus loop lets the tail current
-overshoot for about 100 ns after EN, which speeds the start. The band bottom at fast_hot lies 0.2 to 0.3%
-under its limit, short of a 1% margin. The band steps on the extraction exceed 1.2% at typ and slow_cold
-because the bank's drawn bit weights are not binary (design review L1). Each unmet figure stands in
+overshoot for about 100 ns after EN, which speeds the start. The bank's slices run from the MSB, farthest from
+the bit drivers, to the LSB beside them, with larger units for the lower bits, so its drawn weights are close
+to binary (design review L1). Its larger capacitance puts the band bottom at least 1.3% under 2.30 GHz at
+every corner, and costs about 1.5% of the code-0 loop gain at band code 31. Each unmet figure stands in
 `signoff/pending` with its reason.
 
 Drawn blocks, extracted, in their analog configurations (same CI run):
@@ -96,7 +99,7 @@ Drawn blocks, extracted, in their analog configurations (same CI run):
 | core_gm, negative conductance at 2.25 GHz and 0.2 mA | at least 1.46 mS | 1.704 | 1.913 | 1.547 | signoff/vco_core.toml |
 | tail_ratio, tail current against (10 + code) x IREF, codes 0 and 31 | -5 to 5% | 0.53, 0.46 | -0.82, -0.82 | 3.64, 1.57 | signoff/tail_dac.toml |
 | varactor_tune, bottom code tuning, small-signal | at least 2% | 2.86 | 2.82 | 2.87 | signoff/varactor.toml |
-| band_bank_q, bank Q with every bit on at 2.3 GHz | at least 40 | 67.9 | 52.5 | 73.5 | signoff/band_bank.toml |
+| band_bank_q, bank Q with every bit on at 2.3 GHz | at least 40 | 64.2 | 49.7 | 69.5 | signoff/band_bank.toml |
 
 With wire and via resistance extracted, which CI does not run, core_gm is 0.8% lower and the bank's Q is under
 40 (`doc/extracted.rst`). The planted faults: the base current source with 4 units in place of 10 takes
@@ -121,7 +124,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 | `make` | netlists from the xschem schematics, GDS of the drawn blocks from their Magic scripts, their extraction with the fingers joined, and the sequencer compiled for ngspice's d_cosim |
 | `make rules` | the project's own LU.b and wide-line spacing measure on every GDS |
 | `make crossings` | block benches at the crossings of the ranges, outside CI (record in `doc/crossings.rst`) |
-| `make run` | the whole-circuit trim at typical with the shielded coil, on the extraction, 61 min in the CI run of commit d1378d8 beside seven other runs; prints the chosen code, swing and power |
+| `make run` | the whole-circuit trim at typical with the shielded coil, on the extraction, 68 min in the CI run of commit c0a5fd7 beside nine other runs; prints the chosen code, swing and power |
 | `make test` | the project's own tests: coil model, directed sequencer testbench, rule measure, finger joining, bank code bench and bus-loop phase margin |
 | `bash .ci/run` | build, tests, `signoff run` on every configuration in `signoff/`, and the pending list |
 
@@ -129,22 +132,24 @@ Tools used from the machine: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLa
 SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`. The first build installs pytest and
 the klayout module into `build/venv`.
 
-| Bench | Deck | Runs | CPU per run in the CI run of commit d1378d8 |
-|---|---|---|---|
-| trim | bench/trim.spice | 6 (3 corners, 2 coils) | 31 to 89 min (89 at slow_cold with the shielded coil) |
-| band | bench/band.spice | 6 | 25 to 42 min |
-| decision | bench/decision.spice | 3 (shielded coil) | 25 to 28 min |
-| startup | bench/startup.spice | 6 | 5.3 to 8.1 min |
-| dac_loop, loopgain, bias_startup | | 6, 6, 3 | under 1 min |
+| Bench | Deck | Runs | Wall time per run in the CI run of commit c0a5fd7 | Wall time per run at typ, signoff sim |
+|---|---|---|---|---|
+| trim | bench/trim.spice | 6 (3 corners, 2 coils) | 37.5 to 98.0 min (98.0 at slow_cold with the shielded coil) | 35 and about 50 min |
+| band | bench/band.spice | 6 | 27.1 to 41.7 min | 18 and 25 min |
+| decision | bench/decision.spice | 3 (shielded coil) | 21.4 to 28.0 min | 21 min |
+| startup | bench/startup.spice | 6 | 5.8 to 7.4 min | 4.2 min |
+| dac_loop, loopgain, bias_startup | | 6, 6, 3 | under 1 min | |
 
-Each run is one single-threaded ngspice process, with up to eight sharing the 8 cores, so the wall time of a
-run is close to its CPU time; the times are read from the run folders' file times. The CI run of commit d1378d8 on a clean clone with an
-empty HOME took 622 CPU-minutes (`time` on .ci/run) and 7262 s of wall time, against a budget of 300
-CPU-minutes, the 30 minutes aimed at and CI's limit of 120 minutes, which it exceeded by a minute. The rows'
-order starts the trim runs only when the band runs free their cores, and the run at slow_cold with the
-shielded coil ended last, alone. After that run the trim deck moved to reltol 2e-3 and CI runs a quarter
-more simulations than cores, which that run's schedule puts at 80 to 90 minutes of wall time. Neither was
-measured in a whole CI run, and the CPU budget stands in `signoff/pending`.
+The wall times are read from the run folders' file times. CI runs the models configuration with ten
+simulations on the 8 cores and the four block configurations beside it, so a run's wall time is up to about
+1.7 times its CPU time. The last column comes from `signoff sim` of each bench at typ, both coils (unshielded
+first), with six to eight other single-threaded runs on the 8 cores, so it is close to the CPU time. The band
+runs took 38 and 50 min there before the changes of this revision. The CI run of commit c0a5fd7 on a clean clone with an
+empty HOME took 582 CPU-minutes (`time` on .ci/run) and 6399 s of wall time, against a budget of 300
+CPU-minutes, the 30 minutes aimed at and CI's limit of 120 minutes. The trim at slow_cold with the shielded
+coil ran longest and ended last. Joining parallel copies and trtol 20 halved the band runs, but the trim deck's
+time points are set by the co-simulated sequencer, which holds the steps at 1 to 5 ps and does not answer to
+trtol (design failures), so the CPU budget stands in `signoff/pending`.
 
 ## Layout
 

@@ -45,10 +45,8 @@ inoise p m dc 0 ac 1 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 
 * Trapezoidal integration, as in the trim deck: it leaves the oscillation undamped and takes about half the
 * time points of gear on the varactor's non-quasi-static model.
-* trtol 20 (ngspice's factor for how far it overstates the truncation error, 7 by default) takes about a third
-* fewer time points in the bursts that the varactor's non-quasi-static network causes; against a reference at
-* reltol 1e-4 the band deck then reads frequencies 0.16% low in place of 0.12%, and steps within 0.015% (design
-* failures).
+* trtol 20 as in the band deck, where it took a third fewer time points with frequencies within 0.05% and
+* steps within 0.015% of the default (design failures); not measured on this deck alone.
 .option method=trap trtol=20
 
 .control

@@ -71,10 +71,8 @@ ikick p m pulse(0 20u 12n 100p 100p 1n 1)
 * 1.2 mV and the code unchanged against gear where the decision was not on the trip. reltol 2e-3 takes 27%
 * fewer time points on the extraction with the swing within 0.1%, which the run at slow_cold with the
 * shielded coil needs to fit CI (design failures).
-* trtol 20 (ngspice's factor for how far it overstates the truncation error, 7 by default) takes about a third
-* fewer time points in the bursts that the varactor's non-quasi-static network causes; against a reference at
-* reltol 1e-4 the band deck then reads frequencies 0.16% low in place of 0.12%, and steps within 0.015% (design
-* failures).
+* trtol 20 as in the band deck (design failures). Here the co-simulated sequencer sets the time step, and trtol
+* 20, 40 and 100 took the same time points on the first 150 ns.
 .option method=trap reltol=2e-3 trtol=20
 
 .control

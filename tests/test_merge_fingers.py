@@ -26,12 +26,17 @@ def devices(path):
     return found
 
 
-def test_four_fingers_become_one_device(tmp_path):
-    done, out = join(tmp_path, "schematic.spice")
+def single_joined(tmp_path, schematic):
+    """The parameters of the one device on gate G after joining."""
+    done, out = join(tmp_path, schematic)
     assert done.returncode == 0, done.stderr
     joined = [params for nets, params in devices(out) if nets[1] in ("G", "g")]
     assert len(joined) == 1
-    params = joined[0]
+    return joined[0]
+
+
+def test_four_fingers_become_one_device(tmp_path):
+    params = single_joined(tmp_path, "schematic.spice")
     assert params["ng"] == "4" and params["rfmode"] == "1"
     assert float(params["w"]) == pytest.approx(20e-6)
     # drain A: 1 + 4 + 5 + 9 pF of the fingers' own A sides, source B: 2 + 3 + 6 + 7 pF
@@ -65,11 +70,7 @@ def test_two_devices_of_two_fingers(tmp_path):
 
 
 def test_four_copies_become_one_device_with_m(tmp_path):
-    done, out = join(tmp_path, "schematic_copies.spice")
-    assert done.returncode == 0, done.stderr
-    joined = [params for nets, params in devices(out) if nets[1] in ("G", "g")]
-    assert len(joined) == 1
-    params = joined[0]
+    params = single_joined(tmp_path, "schematic_copies.spice")
     assert params["m"] == "4" and params["ng"] == "1"
     assert float(params["w"]) == pytest.approx(5e-6)
     # one copy's share of the four fingers' junctions

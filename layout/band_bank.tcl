@@ -52,7 +52,7 @@ set island_y 9.3
 set strip [expr {([size $switch l] + 0.38) / 2.0}]
 # with no top contact the generator centres the cell, so its bottom gate pad sits 0.095 um higher
 set gate_y [expr {-[size $switch w] / 2.0 - 0.125}]
-set cap_half [expr {[dict get $unit_side 0] / 2.0 + 0.6}]
+set cap_half [expr {[tcl::mathfunc::max {*}[dict values $unit_side]] / 2.0 + 0.6}]
 set count [llength $order]
 set array_w [expr {$count * $pitch}]
 

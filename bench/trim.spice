@@ -71,9 +71,10 @@ ikick p m pulse(0 20u 12n 100p 100p 1n 1)
 * 1.2 mV and the code unchanged against gear where the decision was not on the trip. reltol 2e-3 takes 27%
 * fewer time points on the extraction with the swing within 0.1%, which the run at slow_cold with the
 * shielded coil needs to fit CI (design failures).
-* trtol 20 as in the band deck (design failures). Here the co-simulated sequencer sets the time step, and trtol
-* 20, 40 and 100 took the same time points on the first 150 ns.
-.option method=trap reltol=2e-3 trtol=20
+* trtol 20 as in the band deck (design failures). ngspice sets trtol to 1 in any circuit that holds an XSPICE
+* instance, here the sequencer and its bridges, unless xtrtol is given; at that trtol the first 150 ns took 45,828
+* time points against 19,636 with the code held by sources and no XSPICE instance (design failures).
+.option method=trap reltol=2e-3 trtol=20 xtrtol=20
 
 .control
 save p m tail0 tail1 tail2 tail3 tail4 done outp outm vdd vdd#branch

@@ -509,17 +509,36 @@ points and read 0.19% low, and was not taken. A larger chgtol (1e-13) and abstol
 xmu 0.45 moved the steps by up to 0.2%. A whole band run at typ took 18 and 25 min against 38 and 50 min before
 (unshielded and shielded, signoff sim beside six other runs).
 
-Co-simulated sequencer in the trim deck
----------------------------------------
-In the first 150 ns of the trim deck (typ, shielded coil) trtol 20, 40 and 100 all took 45,828 time points, so
-the truncation error does not set the step there. With the sequencer, its bridges and d_cosim taken out and the
-code held by sources (same code 16 from 80 ns) the run took 19,591 points, with d_cosim's irreversible flag
-cleared 21,999 (but the sequencer then never runs), and with the sequencer's outputs left unconnected 65,978.
-Larger bridge delays, a 4096-entry input queue and the varactor on the kit's quasi-static card changed the count
-by under 4%, and input thresholds of 0.4 and 0.6 VDD in place of 0.5 took 51,963. The steps are 1 to 5 ps through every cycle of the tank while d_cosim runs, against 4 to 10 ps
-without it, so the whole-circuit trim costs two to three times the time points of the same circuit with its
-code held. Nothing in the deck was changed for it. The trim runs take 35 to 50 min each at typ, and they are
-most of CI's CPU (cpu_budget in the pending list).
+reltol 2e-3 (the trim deck's) on the whole band deck at typ took 14 and 17 min (unshielded and shielded,
+signoff sim beside six trim runs), but moved step_max_pct from 1.053 to 1.035 and from 1.098 to 1.104 against
+the CI run of commit c0a5fd7 at reltol 1e-3, up to 0.018 points where the shielded coil at typ has 0.10 of margin
+to its 1.2% limit. Not taken.
+
+trtol of one in the trim deck
+----------------------------
+In the first 150 ns of the trim deck (typ, shielded coil) trtol 20, 40 and 100 all took 45,828 time points,
+against 19,591 with the sequencer, its bridges and d_cosim taken out and the code held by sources, so the
+co-simulated sequencer was first taken to hold the step. The cause is ngspice: in any circuit that holds an
+XSPICE instance it sets trtol to 1, whatever the options say, unless the option xtrtol is given (its log then
+reads "Override trtol to N for xspice 'A' devices"; the string "Reducing trtol to 1" is in the binary). Runs
+that showed it, one ngspice each on the extraction at typ with the shielded coil:
+
+- the sequencer as 111 XSPICE gates from Yosys in place of d_cosim: 45,609 points in 150 ns (d_cosim 45,344 in
+  the same session), so the co-simulation itself costs nothing measurable;
+- the code held by sources and no XSPICE instance: 19,636 points; the same with one adc_bridge on the clock
+  feeding one XSPICE inverter: 45,885; in the first 60 ns, an XSPICE inverter driven by a d_pulldown and
+  connected to nothing analog took 7,694 points against 6,072 without it;
+- with that inverter present, trtol 20 and 100, itl4 100 and noopalter gave the same 7,607 points;
+- a resistor and capacitor driven by a 10 MHz sine: 211 points with no XSPICE instance, 437 with an XSPICE
+  inverter beside it, and 211 again with the inverter and xtrtol 7.
+
+The trim deck now gives xtrtol=20 beside trtol=20, the tolerance measured on the band deck (band deck time
+points, above). The trim deck is the only one with XSPICE instances. Its six runs with xtrtol 20 (signoff sim on
+the extraction, all six at once beside two band runs on the 8 cores) chose the same codes as the CI run of
+commit c0a5fd7 at every corner and coil, with swings of 403.97 and 370.65 mV at typ, 405.52 and 374.78 at
+slow_cold and 402.04 and 405.54 at fast_hot (unshielded and shielded coil) against 404.0, 370.7, 405.6, 374.8,
+402.0 and 405.6 there. They took 21 to 35 min each, against 37.5 to 98.0 min in that CI run, which ran ten
+simulations on the same number of cores.
 
 CI over its limit on the extraction
 -----------------------------------

@@ -552,3 +552,7 @@ that the trim runs start sooner. A schedule of that run's measured times gives a
 change alone and 80 to 90 min with both. The CI run of commit c0a5fd7, with both changes,
 parallel copies joined and trtol 20, took 582 CPU-minutes and 6399 s, not the 80 to 90 min of the schedule: the
 trim at slow_cold with the shielded coil took 98 min of wall time, started 8 min in and ended last, alone.
+With xtrtol 20 in the trim deck (trtol of one in the trim deck, above), the CI run of commit a0d7f4e took 395
+CPU-minutes and 3475 s: the trim runs 19.5 to 38.1 min each, the band runs 27.9 to 39.2 min, the decision runs
+15.0 to 19.7 min and the start-up runs 7.4 to 9.0 min. Still over the budget of 300 CPU-minutes, with the band
+runs now the largest share.

@@ -262,9 +262,9 @@ blocks ran extracted or as schematics.
      - ``time`` on .ci/run and each bench's CPU in the README. The CI run of commit d1378d8 on the extraction
        took 622 CPU-minutes and 7262 s, over the budget and over CI's limit; the trim deck then moved to
        reltol 2e-3 and CI to a quarter more runs than cores. Parallel copies joined with m and trtol 20 then
-       halved the band runs, but the co-simulated sequencer holds the trim deck's steps at 1 to 5 ps and trtol
-       does not move them (design failures). The CI run of commit c0a5fd7 took 582 CPU-minutes and 6399 s. Listed
-       as pending.
+       halved the band runs; the CI run of commit c0a5fd7 took 582 CPU-minutes and 6399 s. The trim deck had run
+       at trtol 1, which ngspice sets in any circuit with an XSPICE instance unless xtrtol is given; with xtrtol
+       20 the CI run of commit a0d7f4e took 395 CPU-minutes and 3475 s (design failures). Listed as pending.
    * - B1
      - serious
      - The start-up bench reported t90 = 106.6 ns as met at tt, 1.08 V, 85 C with the unshielded coil, where

@@ -75,6 +75,7 @@ Integration method
 A kicked start of the tank side (typ, shielded coil, extracted, 60 ns, the frequency over 40 periods from
 40 ns) read 2.2359 GHz with gear at a 10 ps maximum step, 2.2468 GHz with trap at 10 ps and 2.2503 GHz with
 trap at 2 ps. The oscillator decks integrate with trap at 10 ps (20 ps in start-up), which reads the frequency
-about 0.15% low. They also run at trtol 20, against 7 by default. On the first 75 ns of the band deck (typ,
+about 0.15% low. They also run at trtol 20, against 7 by default (the trim deck through xtrtol, because ngspice
+sets trtol to 1 in a circuit with XSPICE instances). On the first 75 ns of the band deck (typ,
 shielded coil) that read six codes 0.16% low in place of 0.12% against a run at reltol 1e-4, with every step
 within 0.015%, and took 173 s in place of 273 s (design failures).

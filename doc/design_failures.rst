@@ -515,13 +515,14 @@ the CI run of commit c0a5fd7 at reltol 1e-3, up to 0.018 points where the shield
 to its 1.2% limit. Not taken.
 
 trtol of one in the trim deck
-----------------------------
+-----------------------------
 In the first 150 ns of the trim deck (typ, shielded coil) trtol 20, 40 and 100 all took 45,828 time points,
 against 19,591 with the sequencer, its bridges and d_cosim taken out and the code held by sources, so the
 co-simulated sequencer was first taken to hold the step. The cause is ngspice: in any circuit that holds an
 XSPICE instance it sets trtol to 1, whatever the options say, unless the option xtrtol is given (its log then
-reads "Override trtol to N for xspice 'A' devices"; the string "Reducing trtol to 1" is in the binary). Runs
-that showed it, one ngspice each on the extraction at typ with the shielded coil:
+reads "Override trtol to N for xspice 'A' devices"; the string "Reducing trtol to 1" is in the binary). The runs
+that showed it, the first four on copies of the trim deck, one ngspice each on the extraction at typ with the
+shielded coil:
 
 - the sequencer as 111 XSPICE gates from Yosys in place of d_cosim: 45,609 points in 150 ns (d_cosim 45,344 in
   the same session), so the co-simulation itself costs nothing measurable;
@@ -529,8 +530,8 @@ that showed it, one ngspice each on the extraction at typ with the shielded coil
   feeding one XSPICE inverter: 45,885; in the first 60 ns, an XSPICE inverter driven by a d_pulldown and
   connected to nothing analog took 7,694 points against 6,072 without it;
 - with that inverter present, trtol 20 and 100, itl4 100 and noopalter gave the same 7,607 points;
-- a resistor and capacitor driven by a 10 MHz sine: 211 points with no XSPICE instance, 437 with an XSPICE
-  inverter beside it, and 211 again with the inverter and xtrtol 7.
+- a deck of its own, a resistor and capacitor driven by a 10 MHz sine: 211 points with no XSPICE instance, 437
+  with an XSPICE inverter beside it, and 211 again with the inverter and xtrtol 7.
 
 The trim deck now gives xtrtol=20 beside trtol=20, the tolerance measured on the band deck (band deck time
 points, above). The trim deck is the only one with XSPICE instances. Its six runs with xtrtol 20 (signoff sim on

@@ -4,8 +4,9 @@ rictanktrim amplitude trim, whole circuit with the sequencer in the loop
 .include ../spice/coil.spice
 .include ../spice/rictanktrim.spice
 
-* band point of the corner, from a small-signal sweep of the extracted tank side: 2.60 GHz on the shielded coil, 2.30 GHz on the
-* unshielded one. The corner is known here only by its supply.
+* band point of the corner, meant for 2.60 GHz on the shielded coil and 2.30 GHz on the unshielded one; a later
+* small-signal sweep of the extracted tank side at tail code 0 puts these points 0.3 to 3.1% higher (pending list,
+* trim_band_point). The corner is known here only by its supply.
 .param band_code = {pgs > 0.5 ? (vdd < 1.14 ? 0 : vdd < 1.26 ? 2 : 4) : (vdd < 1.14 ? 22 : 26)}
 .param band_vtune = {pgs > 0.5 ? (vdd < 1.14 ? 0.75 : vdd < 1.26 ? 0.65 : 0.6) : (vdd < 1.14 ? 0.7 : vdd < 1.26 ? 0.7 : 1.0)}
 .param band_bit0 = {band_code - 2 * floor(band_code / 2)}

@@ -117,6 +117,9 @@ blocks ran extracted or as schematics.
        coil, 406.5, 406.4 and 398.3 mV at typ, slow_cold and fast_hot, and on codes 8, 8 and 9 with the
        unshielded coil (395.9, 401.8 and 390.0 mV).
      - Rows trimmed_swing and function_typ (CI, bench trim). The trimsearch bench will take the same points.
+       A small-signal sweep of the extracted tank side at tail code 0, run once outside CI on the netlists of the
+       CI run of commit a0d7f4e, puts the trim decks' points 0.3 to 3.1% above 2.30 and 2.60 GHz; moving them
+       is pending (trim_band_point).
    * - N1
      - serious
      - The coil's Rp went straight to VSS, so the PMOS pair drove about 0.5 mA of DC into it. With the

@@ -62,10 +62,10 @@ and band bank, capacitance only, with the fingers of each transistor joined), wi
 and buffer from their schematics and 30 fF a side of wiring between the blocks. The figures below come from
 the CI run of commit a0d7f4e on a clean clone with an empty HOME. The drawn blocks' own rows run on the same
 extraction in their analog configurations. unsh. is the unshielded coil (pgs 0), PGS the patterned ground
-shield coil (pgs 1). The trim runs set the band near 2.30 GHz on the unshielded coil and 2.60 GHz on the
-shielded one, from a small-signal sweep of the extracted tank side made with the bank before its slices were
-reordered. The redrawn bank puts those points 0.2 to 0.9% lower, and the sweep is not rerun yet
-(`signoff/pending`).
+shield coil (pgs 1). The trim runs are meant to set the band at 2.30 GHz on the unshielded coil and 2.60 GHz
+on the shielded one, but a small-signal sweep of the extracted tank side at tail code 0 (run once outside CI)
+puts their band points 0.3 to 3.1% higher: 2.307 to 2.356 GHz unshielded and 2.664 to 2.681 GHz shielded. The
+trim figures below are at those points, and moving them is pending (`signoff/pending`, trim_band_point).
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|

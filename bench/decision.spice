@@ -9,8 +9,8 @@ rictanktrim decision settling: DET less REP at the comparator's decision after a
 .include ../spice/coil.spice
 .include ../spice/vco.spice
 
-.param band_code = {vdd < 1.14 ? 0 : vdd < 1.26 ? 2 : 4}
-.param band_vtune = {vdd < 1.14 ? 0.75 : vdd < 1.26 ? 0.65 : 0.6}
+.param band_code = {vdd < 1.14 ? 4 : 6}
+.param band_vtune = {vdd < 1.14 ? 0.78 : vdd < 1.26 ? 0.67 : 0.78}
 .param band_bit1 = {floor(band_code / 2) - 2 * floor(band_code / 4)}
 .param band_bit2 = {floor(band_code / 4) - 2 * floor(band_code / 8)}
 

@@ -4,11 +4,14 @@ rictanktrim amplitude trim, whole circuit with the sequencer in the loop
 .include ../spice/coil.spice
 .include ../spice/rictanktrim.spice
 
-* band point of the corner, meant for 2.60 GHz on the shielded coil and 2.30 GHz on the unshielded one; a later
-* small-signal sweep of the extracted tank side at tail code 0 puts these points 0.3 to 3.1% higher (pending list,
-* trim_band_point). The corner is known here only by its supply.
-.param band_code = {pgs > 0.5 ? (vdd < 1.14 ? 0 : vdd < 1.26 ? 2 : 4) : (vdd < 1.14 ? 22 : 26)}
-.param band_vtune = {pgs > 0.5 ? (vdd < 1.14 ? 0.75 : vdd < 1.26 ? 0.65 : 0.6) : (vdd < 1.14 ? 0.7 : vdd < 1.26 ? 0.7 : 1.0)}
+* band point of the corner, for 2.60 GHz on the shielded coil and 2.30 GHz on the unshielded one. A small-signal
+* sweep of the extracted tank side at tail code 0 (band codes 18 to 31 unshielded and 0 to 7 shielded, VTUNE 0.5
+* to 1.0 V in steps of 50 mV) gave the first points; this deck's runs there read 0.11 to 0.25% under 2.30 GHz and
+* 0.40 to 0.61% under 2.60 GHz, and VTUNE is interpolated on the sweep from those offsets. The shielded codes are
+* even, as the decision deck drives bits 1 and 2 alone. The run prints its own frequency after DONE. The corner is
+* known here only by its supply.
+.param band_code = {pgs > 0.5 ? (vdd < 1.14 ? 4 : 6) : (vdd < 1.14 ? 24 : vdd < 1.26 ? 27 : 29)}
+.param band_vtune = {pgs > 0.5 ? (vdd < 1.14 ? 0.78 : vdd < 1.26 ? 0.67 : 0.78) : (vdd < 1.14 ? 0.75 : vdd < 1.26 ? 0.74 : 0.9)}
 .param band_bit0 = {band_code - 2 * floor(band_code / 2)}
 .param band_bit1 = {floor(band_code / 2) - 2 * floor(band_code / 4)}
 .param band_bit2 = {floor(band_code / 4) - 2 * floor(band_code / 8)}
@@ -92,6 +95,9 @@ meas tran peak max diff from=760n to=800n
 meas tran trough min diff from=760n to=800n
 meas tran out_peak max out from=760n to=800n
 meas tran supply avg vdd#branch from=760n to=800n
+* frequency over the same window, from eight periods of the differential swing
+meas tran cross_first when diff=0 rise=1 from=760n
+meas tran cross_last when diff=0 rise=9 from=760n
 meas tran bit0 find v(tail0) at=800n
 meas tran bit1 find v(tail1) at=800n
 meas tran bit2 find v(tail2) at=800n
@@ -103,10 +109,12 @@ let swing_mv = 1e3 * (peak - trough) / 2
 let output_mv = 1e3 * out_peak
 let power_mw = -1e3 * supply * supply_volts
 let done_ns = 1e9 * done_time
+let f_ghz = 8e-9 / (cross_last - cross_first)
 echo "code = $&code"
 echo "swing_mv = $&swing_mv"
 echo "output_mv = $&output_mv"
 echo "power_mw = $&power_mw"
 echo "done_ns = $&done_ns"
+echo "f_ghz = $&f_ghz"
 .endc
 .end

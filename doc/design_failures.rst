@@ -557,3 +557,19 @@ With xtrtol 20 in the trim deck (trtol of one in the trim deck, above), the CI r
 CPU-minutes and 3475 s: the trim runs 19.5 to 38.1 min each, the band runs 27.9 to 39.2 min, the decision runs
 15.0 to 19.7 min and the start-up runs 7.4 to 9.0 min. Still over the budget of 300 CPU-minutes, with the band
 runs now the largest share.
+
+Trim band points off their frequencies
+--------------------------------------
+The trim and decision decks are to set the band at 2.30 GHz with the unshielded coil and 2.60 GHz with the
+shielded one at each corner. A small-signal sweep of the extracted tank side at tail code 0 (the loopgain
+bench's circuit with the band code and VTUNE stepped, resonance where the differential admittance's imaginary
+part crosses zero, run once on the netlists of the CI run of commit a0d7f4e) put their points at 2.356, 2.316
+and 2.307 GHz unshielded and 2.672, 2.681 and 2.664 GHz shielded at typ, slow_cold and fast_hot, 0.3 to 3.1%
+high. The points came from a sweep on an earlier netlist and had not been checked since, and the decks printed
+no frequency. New points from the sweep, aimed 0.7% under each frequency for the band deck's large-signal offset
+at code 31 (2.224 against 2.209 GHz at typ, unshielded), read 2.2942, 2.2975 and 2.2967 GHz and 2.5849, 2.5897
+and 2.5842 GHz in the trim deck (signoff sim, extraction), with codes 8, 8 and 9 and 1, 1 and 2 and swings of
+400.4, 397.1 and 406.3 mV and 380.3, 393.7 and 402.8 mV; decision_settling read 1.80, 0.59 and 1.48 mV. The
+large-signal frequency is thus 0.4 to 0.6% above the sweep with the unshielded coil and 0.1 to 0.3% with the
+shielded one, and VTUNE was set again by interpolating the sweep with those offsets. The trim deck now prints
+its frequency after DONE (f_ghz).

@@ -556,7 +556,8 @@ trim at slow_cold with the shielded coil took 98 min of wall time, started 8 min
 With xtrtol 20 in the trim deck (trtol of one in the trim deck, above), the CI run of commit a0d7f4e took 395
 CPU-minutes and 3475 s: the trim runs 19.5 to 38.1 min each, the band runs 27.9 to 39.2 min, the decision runs
 15.0 to 19.7 min and the start-up runs 7.4 to 9.0 min. Still over the budget of 300 CPU-minutes, with the band
-runs now the largest share.
+runs now the largest share. The CI run of commit 06e1445, with the trim band points set again, took 374
+CPU-minutes and 3415 s.
 
 Trim band points off their frequencies
 --------------------------------------
@@ -572,4 +573,6 @@ and 2.5842 GHz in the trim deck (signoff sim, extraction), with codes 8, 8 and 9
 400.4, 397.1 and 406.3 mV and 380.3, 393.7 and 402.8 mV; decision_settling read 1.80, 0.59 and 1.48 mV. The
 large-signal frequency is thus 0.4 to 0.6% above the sweep with the unshielded coil and 0.1 to 0.3% with the
 shielded one, and VTUNE was set again by interpolating the sweep with those offsets. The trim deck now prints
-its frequency after DONE (f_ghz).
+its frequency after DONE (f_ghz). In the CI run of commit 06e1445 the trim runs read 2.3003, 2.2997 and 2.2994
+GHz and 2.6000, 2.5988 and 2.5984 GHz, with codes 8, 8 and 9 and 1, 1 and 1 and swings of 398.2, 394.4 and
+404.2 mV and 390.3, 387.1 and 374.9 mV; decision_settling read 1.92, 0.57 and 1.62 mV.

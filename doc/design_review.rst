@@ -117,9 +117,10 @@ blocks ran extracted or as schematics.
        coil, 406.5, 406.4 and 398.3 mV at typ, slow_cold and fast_hot, and on codes 8, 8 and 9 with the
        unshielded coil (395.9, 401.8 and 390.0 mV).
      - Rows trimmed_swing and function_typ (CI, bench trim). The trimsearch bench will take the same points.
-       A small-signal sweep of the extracted tank side at tail code 0, run once outside CI on the netlists of the
-       CI run of commit a0d7f4e, puts the trim decks' points 0.3 to 3.1% above 2.30 and 2.60 GHz; moving them
-       is pending (trim_band_point).
+       A small-signal sweep of the extracted tank side at tail code 0 later put those points 0.3 to 3.1% above
+       2.30 and 2.60 GHz. They were set again from it and the trim deck's own frequency, which it now prints:
+       2.2994 to 2.3003 and 2.5984 to 2.6000 GHz, codes 8, 8, 9 and 1, 1, 1 (CI run of commit 06e1445, design
+       failures).
    * - N1
      - serious
      - The coil's Rp went straight to VSS, so the PMOS pair drove about 0.5 mA of DC into it. With the
@@ -267,7 +268,8 @@ blocks ran extracted or as schematics.
        reltol 2e-3 and CI to a quarter more runs than cores. Parallel copies joined with m and trtol 20 then
        halved the band runs; the CI run of commit c0a5fd7 took 582 CPU-minutes and 6399 s. The trim deck had run
        at trtol 1, which ngspice sets in any circuit with an XSPICE instance unless xtrtol is given; with xtrtol
-       20 the CI run of commit a0d7f4e took 395 CPU-minutes and 3475 s (design failures). Listed as pending.
+       20 the CI run of commit a0d7f4e took 395 CPU-minutes and 3475 s, and that of commit 06e1445 374 and
+       3415 s (design failures). Listed as pending.
    * - B1
      - serious
      - The start-up bench reported t90 = 106.6 ns as met at tt, 1.08 V, 85 C with the unshielded coil, where

@@ -60,12 +60,11 @@ rectification drop over temperature, so the threshold is set by VREF and one res
 Every row of `signoff/rictanktrim.toml` runs on the extraction of the drawn blocks (core, tail DAC, varactor
 and band bank, capacitance only, with the fingers of each transistor joined), with the detector, comparator
 and buffer from their schematics and 30 fF a side of wiring between the blocks. The figures below come from
-the CI run of commit a0d7f4e on a clean clone with an empty HOME. The drawn blocks' own rows run on the same
+the CI run of commit 06e1445 on a clean clone with an empty HOME. The drawn blocks' own rows run on the same
 extraction in their analog configurations. unsh. is the unshielded coil (pgs 0), PGS the patterned ground
-shield coil (pgs 1). The trim runs are meant to set the band at 2.30 GHz on the unshielded coil and 2.60 GHz
-on the shielded one, but a small-signal sweep of the extracted tank side at tail code 0 (run once outside CI)
-puts their band points 0.3 to 3.1% higher: 2.307 to 2.356 GHz unshielded and 2.664 to 2.681 GHz shielded. The
-trim figures below are at those points, and moving them is pending (`signoff/pending`, trim_band_point).
+shield coil (pgs 1). The trim runs set the band at 2.30 GHz on the unshielded coil and 2.60 GHz on the shielded
+one, and print the frequency they ran at: 2.3003, 2.2997 and 2.2994 GHz unshielded and 2.6000, 2.5988 and 2.5984
+GHz shielded at typ, slow_cold and fast_hot. The decision runs use the trim runs' shielded band points.
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -76,10 +75,10 @@ trim figures below are at those points, and moving them is pending (`signoff/pen
 | band_top, highest frequency | at least 2.60 GHz | 2.763 unsh., 2.759 PGS | 2.748 unsh., 2.732 PGS | 2.781 unsh., 2.765 PGS | band |
 | band_step, largest adjacent step | at most 1.2% | 1.053 unsh., 1.098 PGS | 0.907 unsh., 0.922 PGS | 0.874 unsh., 0.890 PGS | band |
 | band_tuning, smallest tuning of a code | at least 2% | 3.017 unsh., 2.960 PGS | 2.804 unsh., 2.708 PGS | 3.178 unsh., 3.054 PGS | band |
-| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 404.0 mV unsh. (code 8), 1.61 mW; 370.7 mV PGS (code 0), 1.42 mW | 405.5 mV unsh. (code 8); 374.8 mV PGS (code 0) | 402.0 mV unsh. (code 9); 405.5 mV PGS (code 1) | trim |
+| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 398.2 mV unsh. (code 8), 1.61 mW; 390.3 mV PGS (code 1), 1.45 mW | 394.4 mV unsh. (code 8); 387.1 mV PGS (code 1) | 404.2 mV unsh. (code 9); 374.9 mV PGS (code 1) | trim |
 | dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 77.0, 72.3 | 85.9, 85.0 | 62.1, 57.6 | dac_loop |
 | bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 329.2 | 499.2 | 228.5 | bias_startup |
-| decision_settling, DET less REP at the decision after code 16 to 8, PGS | at most 0.5 mV | 2.30 (unmet) | 0.71 (unmet) | 1.83 (unmet) | decision |
+| decision_settling, DET less REP at the decision after code 16 to 8, PGS | at most 0.5 mV | 1.92 (unmet) | 0.57 (unmet) | 1.62 (unmet) | decision |
 | agreement, trim_code, trim_swing | | not built yet | | | pending |
 | logic_bench, logic_reset, flow rows | | not built yet | | | pending |
 | phase noise (stretch) | at most -105 dBc/Hz | not built yet | | | |
@@ -124,7 +123,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 | `make` | netlists from the xschem schematics, GDS of the drawn blocks from their Magic scripts, their extraction with the fingers joined, and the sequencer compiled for ngspice's d_cosim |
 | `make rules` | the project's own LU.b and wide-line spacing measure on every GDS |
 | `make crossings` | block benches at the crossings of the ranges, outside CI (record in `doc/crossings.rst`) |
-| `make run` | the whole-circuit trim at typical with the shielded coil, on the extraction, 31 min in the CI run of commit a0d7f4e beside nine other runs; prints the chosen code, swing and power |
+| `make run` | the whole-circuit trim at typical with the shielded coil, on the extraction, 29 min in the CI run of commit 06e1445 beside nine other runs; prints the chosen code, swing and power |
 | `make test` | the project's own tests: coil model, directed sequencer testbench, rule measure, finger joining, bank code bench and bus-loop phase margin |
 | `bash .ci/run` | build, tests, `signoff run` on every configuration in `signoff/`, and the pending list |
 
@@ -132,22 +131,23 @@ Tools used from the machine: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLa
 SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`. The first build installs pytest and
 the klayout module into `build/venv`.
 
-| Bench | Deck | Runs | Wall time per run in the CI run of commit a0d7f4e | Wall time per run at typ, signoff sim |
+| Bench | Deck | Runs | Wall time per run in the CI run of commit 06e1445 | Wall time per run at typ, signoff sim |
 |---|---|---|---|---|
-| trim | bench/trim.spice | 6 (3 corners, 2 coils) | 19.5 to 38.1 min (38.1 at slow_cold with the shielded coil) | 22 and 26 min |
-| band | bench/band.spice | 6 | 27.9 to 39.2 min | 18 and 25 min |
-| decision | bench/decision.spice | 3 (shielded coil) | 15.0 to 19.7 min | 21 min |
-| startup | bench/startup.spice | 6 | 7.4 to 9.0 min | 4.2 min |
+| trim | bench/trim.spice | 6 (3 corners, 2 coils) | 24.6 to 36.2 min (36.2 at slow_cold with the shielded coil) | 22 and 26 min |
+| band | bench/band.spice | 6 | 23.9 to 37.2 min | 18 and 25 min |
+| decision | bench/decision.spice | 3 (shielded coil) | 16.1 to 20.4 min | 21 min |
+| startup | bench/startup.spice | 6 | 4.9 to 6.3 min | 4.2 min |
 | dac_loop, loopgain, bias_startup | | 6, 6, 3 | under 1 min | |
 
 The wall times are read from the run folders' file times. CI runs the models configuration with ten
 simulations on the 8 cores and the four block configurations beside it, so a run's wall time is up to about
 1.7 times its CPU time. The last column comes from `signoff sim` of each bench at typ, both coils (unshielded
 first), with five to eight other single-threaded runs on the 8 cores, so it is close to the CPU time; the trim
-figures are from the deck of commit a0d7f4e, the others from earlier revisions of the same decks. The CI run
-of commit a0d7f4e on a clean clone with an empty HOME took 395 CPU-minutes (`time` on .ci/run) and 3475 s of
-wall time, against a budget of 300 CPU-minutes, the 30 minutes aimed at and CI's limit of 120 minutes; the run
-of commit c0a5fd7 before it took 582 CPU-minutes and 6399 s. The difference is the trim deck: ngspice sets
+figures are from the deck of commit a0d7f4e (the band points before 06e1445), the others from earlier revisions
+of the same decks. The CI run of commit 06e1445 on a clean clone with an empty HOME took 374 CPU-minutes (`time`
+on .ci/run) and 3415 s of wall time, against a budget of 300 CPU-minutes, the 30 minutes aimed at and CI's limit
+of 120 minutes; the runs of commits a0d7f4e and c0a5fd7 before it took 395 and 582 CPU-minutes and 3475 and
+6399 s. Most of the difference is the trim deck: ngspice sets
 trtol to 1 in any circuit that holds an XSPICE instance unless the option xtrtol is given, so the trim deck had
 run at trtol 1, and it now gives xtrtol 20 (design failures). The band runs are now the largest share, and the
 CPU budget stands in `signoff/pending`.

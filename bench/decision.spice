@@ -9,10 +9,7 @@ rictanktrim decision settling: DET less REP at the comparator's decision after a
 .include ../spice/coil.spice
 .include ../spice/vco.spice
 
-.param band_code = {vdd < 1.14 ? 4 : 6}
-.param band_vtune = {vdd < 1.14 ? 0.78 : vdd < 1.26 ? 0.67 : 0.78}
-.param band_bit1 = {floor(band_code / 2) - 2 * floor(band_code / 4)}
-.param band_bit2 = {floor(band_code / 4) - 2 * floor(band_code / 8)}
+.include ../spice/band_point.spice
 
 * supply and references
 vdd vdd 0 {vdd}

@@ -4,19 +4,8 @@ rictanktrim amplitude trim, whole circuit with the sequencer in the loop
 .include ../spice/coil.spice
 .include ../spice/rictanktrim.spice
 
-* band point of the corner, for 2.60 GHz on the shielded coil and 2.30 GHz on the unshielded one. A small-signal
-* sweep of the extracted tank side at tail code 0 (band codes 18 to 31 unshielded and 0 to 7 shielded, VTUNE 0.5
-* to 1.0 V in steps of 50 mV) gave the first points; this deck's runs there read 0.11 to 0.25% under 2.30 GHz and
-* 0.40 to 0.61% under 2.60 GHz, and VTUNE is interpolated on the sweep from those offsets. The shielded codes are
-* even, as the decision deck drives bits 1 and 2 alone. The run prints its own frequency after DONE. The corner is
-* known here only by its supply.
-.param band_code = {pgs > 0.5 ? (vdd < 1.14 ? 4 : 6) : (vdd < 1.14 ? 24 : vdd < 1.26 ? 27 : 29)}
-.param band_vtune = {pgs > 0.5 ? (vdd < 1.14 ? 0.78 : vdd < 1.26 ? 0.67 : 0.78) : (vdd < 1.14 ? 0.75 : vdd < 1.26 ? 0.74 : 0.9)}
-.param band_bit0 = {band_code - 2 * floor(band_code / 2)}
-.param band_bit1 = {floor(band_code / 2) - 2 * floor(band_code / 4)}
-.param band_bit2 = {floor(band_code / 4) - 2 * floor(band_code / 8)}
-.param band_bit3 = {floor(band_code / 8) - 2 * floor(band_code / 16)}
-.param band_bit4 = {floor(band_code / 16)}
+* band point of the corner (the decision deck takes the same)
+.include ../spice/band_point.spice
 
 * supply and references
 vdd vdd 0 {vdd}

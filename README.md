@@ -189,7 +189,7 @@ beside wide lines on Metal1 to Metal5 and TopMetal2.
 | xschem | leaf cells, drawn by hand except band_bank, which `band_bank.py` writes |
 | layout | Magic scripts of the drawn blocks, the project's own rule script and the finger-joining script for the extraction |
 | crossings | the configuration of the block benches at the crossings of the ranges (make crossings) |
-| spice | the coil model, the tank side (`vco`), the macro (`rictanktrim`) and the estimate of the wiring between the drawn blocks, hand-written |
+| spice | the coil model, the tank side (`vco`), the macro (`rictanktrim`), the estimate of the wiring between the drawn blocks and the band point that the trim and decision decks share (`band_point`), hand-written |
 | rtl | the sequencer and its d_cosim wrapper |
 | bench | ngspice decks of the rows and of the blocks |
 | model | the Python model, so far the coil and tank Q |

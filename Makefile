@@ -73,10 +73,12 @@ signoff: all
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; exit $$status
 
-# block benches at the crossings of the supply and temperature ranges, run by hand and not in CI
-# JOBS=2 limits the simulations that signoff runs at once
+# block benches at the crossings of the supply and temperature ranges, and the start-up at every
+# crossing, run by hand and not in CI; JOBS=2 limits the simulations that signoff runs at once
 crossings: all
-	signoff run $(if $(JOBS),-j $(JOBS)) crossings/crossings.toml --out build/signoff/crossings
+	@status=0; for config in crossings/crossings.toml crossings/startup.toml; do \
+	  signoff run $(if $(JOBS),-j $(JOBS)) $$config --out build/signoff/crossings_$$(basename $$config .toml) || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

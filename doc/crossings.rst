@@ -237,6 +237,33 @@ resistance. The shielded coil meets the row at every crossing, with 1.286 or mor
 at every crossing, and whether start-up within 200 ns holds there is decided by the startup bench, which was
 not run at the crossings. The miss is not mended.
 
+Start-up at low supply and heat
+-------------------------------
+
+``crossings/startup.toml`` holds the start-up and loop-gain benches at every crossing of the supply and
+temperature ends with typical, slow and fast transistors, the resistors and capacitors following the
+transistors. With the unshielded coil at band code 31 and VTUNE 1.0 V, tail code 0, three of them fail on
+the extraction of commit c15340a (``signoff sim crossings/startup.toml BENCH --corner CORNER --at pgs=0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code-0 loop gain
+     - Start-up
+   * - slow_low_hot (ss, 1.08 V, 85 C, wcs)
+     - 0.972
+     - failed, 2.13 mV at 300 ns and decaying, against 0.38 mV of noise before enable
+   * - fast_low_hot (ff, 1.08 V, 85 C, bcs)
+     - 1.024
+     - failed, 48.6 mV at 300 ns and still growing, 18% over the last 25 ns
+   * - typ_low_hot (tt, 1.08 V, 85 C)
+     - 0.984 (earlier run)
+     - failed, 16.3 mV and falling (earlier run, below)
+
+The tail code 0 runs the core on the base current alone, which does not cover the loss of the unshielded
+tank at the band bottom hot and at low supply. These cases stand in the pending list.
+
 Start-up at typical transistors, low supply and heat
 ----------------------------------------------------
 

@@ -77,7 +77,7 @@ signoff: all
 # crossing, run by hand and not in CI; JOBS=2 limits the simulations that signoff runs at once
 crossings: all
 	@status=0; for config in crossings/crossings.toml crossings/startup.toml; do \
-	  signoff run $(if $(JOBS),-j $(JOBS)) $$config --out build/signoff/crossings_$$(basename $$config .toml) || status=1; \
+	  signoff run $(if $(JOBS),-j $(JOBS)) $$config || status=1; \
 	done; exit $$status
 
 clean:

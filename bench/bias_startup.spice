@@ -37,7 +37,7 @@ rstill p m 50
 xload p m vtune iref vref b0 b1 b2 b3 b4 clk above outp outm vdd 0 vco_load
 xcore p m tail vbn ibn vdd 0 vco_core
 vtail tail tail_dac 0
-xdac tail_dac ibn iref vbn en t0 t1 t2 t3 t4 vdd 0 tail_dac
+xdac tail_dac ibn iref vbn en t0 t1 t2 t3 t4 b3 b4 vdd 0 tail_dac
 xload_p outp 0 cap_cmim w=3.65u l=3.65u
 xload_m outm 0 cap_cmim w=3.65u l=3.65u
 

@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 xcore p m tail vbn ibn vdd 0 vco_core
 vtail tail tail_dac 0
-xdac tail_dac ibn iref_pin vbn en b0 b1 b2 b3 b4 vdd 0 tail_dac
+xdac tail_dac ibn iref_pin vbn en b0 b1 b2 b3 b4 b31 b31 vdd 0 tail_dac
 xcoil p m 0 coil
 
 * the rest of the tank side at band code 31 and VTUNE 1.0 V, on a supply and reference of its own so
@@ -49,9 +49,10 @@ foreach c 0 16 31
   reset
   destroy all
   op
-  * the error is taken against the current that reaches the pin, which the 1 Mohm shunt lowers by about 2%
+  * the error is taken against the current that reaches the pin, which the 1 Mohm shunt lowers by about 2%;
+  * band code 31 puts the base at 13 units
   let vds_mv = v(tail) * 1000
-  let error_pct = 100 * (i(vtail) / ((10 + $c) * i(viref)) - 1)
+  let error_pct = 100 * (i(vtail) / ((13 + $c) * i(viref)) - 1)
   let vbn_mv = v(vbn) * 1000
   let cm_mv = 500 * (v(p) + v(m))
   let iref_ua = i(viref) * 1e6

@@ -1,5 +1,7 @@
-rictanktrim start-up from tank noise at tail code 0, band code 31, VTUNE 1.0 V
+rictanktrim start-up from tank noise at tail code 0, band code 31 and VTUNE 1.0 V unless set
 .param pgs=1
+.param band=31
+.param vt=1.0
 .param noise_sigma=0
 .param noise_step=100p
 .csparam noise_step={noise_step}
@@ -12,7 +14,7 @@ iref_source 0 iref 20u
 riref_source iref 0 1meg
 vref_source vref_drive 0 0.8
 rvref_source vref_drive vref 1k
-vtune_source vtune_drive 0 1.0
+vtune_source vtune_drive 0 {vt}
 rvtune_source vtune_drive vtune 1k
 
 * enable after the operating point, which the noise analysis uses with the core on
@@ -20,12 +22,24 @@ ven en_drive 0 dc {vdd} pwl(0 0 10n 0 10.2n {vdd})
 ren en_drive en_pin 200
 xen_buf en en_pin vdd 0 sg13g2_buf_1
 
-* band code 31 and tail code 0 through one kit buffer each, no sequencer in this bench
-vhigh high_drive 0 {vdd}
+* band code and tail code 0 through kit buffers, no sequencer in this bench
+vband0 band0_drive 0 {(floor(band / 1) % 2) >= 1 ? vdd : 0}
+vband1 band1_drive 0 {(floor(band / 2) % 2) >= 1 ? vdd : 0}
+vband2 band2_drive 0 {(floor(band / 4) % 2) >= 1 ? vdd : 0}
+vband3 band3_drive 0 {(floor(band / 8) % 2) >= 1 ? vdd : 0}
+vband4 band4_drive 0 {(floor(band / 16) % 2) >= 1 ? vdd : 0}
+rband0 band0_drive band0_pin 200
+rband1 band1_drive band1_pin 200
+rband2 band2_drive band2_pin 200
+rband3 band3_drive band3_pin 200
+rband4 band4_drive band4_pin 200
+xband_buf0 b0 band0_pin vdd 0 sg13g2_buf_1
+xband_buf1 b1 band1_pin vdd 0 sg13g2_buf_1
+xband_buf2 b2 band2_pin vdd 0 sg13g2_buf_1
+xband_buf3 b3 band3_pin vdd 0 sg13g2_buf_1
+xband_buf4 b4 band4_pin vdd 0 sg13g2_buf_1
 vlow low_drive 0 0
-rhigh high_drive high_pin 200
 rlow low_drive low_pin 200
-xband_buf band high_pin vdd 0 sg13g2_buf_1
 xtail_buf tail low_pin vdd 0 sg13g2_buf_1
 vclk clk_drive 0 pulse(0 {vdd} 5n 200p 200p 12.3n 25n)
 rclk clk_drive clk_pin 200
@@ -33,7 +47,7 @@ xclk_buf clk clk_pin vdd 0 sg13g2_buf_2
 
 * tank side, coil, comparator and divider loads
 xcoil p m 0 coil
-xdut p m vtune iref vref en tail tail tail tail tail band band band band band clk above outp outm vdd 0 vco
+xdut p m vtune iref vref en tail tail tail tail tail b0 b1 b2 b3 b4 clk above outp outm vdd 0 vco
 xabove_buf above_out above vdd 0 sg13g2_buf_1
 xload_p outp 0 cap_cmim w=3.65u l=3.65u
 xload_m outm 0 cap_cmim w=3.65u l=3.65u

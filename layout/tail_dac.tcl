@@ -8,7 +8,7 @@ set unit {5 2 4}
 set track_gap 0.3
 set tail_gap 1.5
 set wide_nets {TAIL VSS VDD BUS DB IREF}
-set ports {TAIL IBN IREF VBN EN B0 B1 B2 B3 B4 VDD VSS}
+set ports {TAIL IBN IREF VBN EN B0 B1 B2 B3 B4 BAND3 BAND4 VDD VSS}
 
 # every array row gets this channel height, so that the rows keep one pitch
 set array_channel 10.7
@@ -168,7 +168,7 @@ proc mim {name size nets x y} {
 
 # common-centroid unit array, as groups with drain, gate and unit count
 set groups [list \
-    [list base TAIL GB $base_units] \
+    [list base TAIL GB $base_units] {step4 TAIL GS4 2} \
     {bit4 TAIL G4 16} {bit3 TAIL G3 8} {bit2 TAIL G2 4} {bit1 TAIL G1 2}]
 set columns 8
 set array_rows 6
@@ -211,13 +211,15 @@ foreach pair $pairs entry [lsort -real -index 0 $order] {
     set slot($mi,$mj) $nets
 }
 
-# the bias units of the reference take the outermost free slots, the rest are dummies
+# the single unit of BAND3 and the amplifier's bias unit take the outermost free pair; VBP and IBN feed
+# only bias lines and are drawn in the amplifier rows
 set free {}
 foreach pair [lreverse $pairs] {
     lassign $pair distance i j mi mj
     if {$slot($i,$j) eq {VSS VSS VSS}} {lappend free $i $j $mi $mj}
 }
-foreach nets {{VBP IREF VSS} {OT IREF VSS} {IBN IREF VSS}} {i j} [lrange $free 0 5] {
+if {[llength $free] < 4} {error "no free slot pair for the BAND3 unit"}
+foreach nets {{TAIL GS3 VSS} {OT IREF VSS}} {i j} [lrange $free 0 3] {
     set slot($i,$j) $nets
 }
 
@@ -235,13 +237,25 @@ for {set bit 0} {$bit < 5} {incr bit} {
 }
 lappend rows [list n $row]
 
+# band step switches, and the reference copies that feed bias lines only
+set row {}
+foreach bit {3 4} fingers {2 4} first {63 68} {
+    lappend row [list M$first nmos [list 1 0.13 $fingers] [list BUS BAND$bit HS$bit]]
+    lappend row [list M[expr {$first + 1}] nmos [list 1 0.13 $fingers] [list HS$bit EN GS$bit]]
+    lappend row [list M[expr {$first + 2}] nmos {1 0.13 1} [list GS$bit BAND${bit}B VSS]]
+    lappend row [list M[expr {$first + 3}] nmos {1 0.13 1} [list GS$bit ENB VSS]]
+}
+lappend row [list M2 nmos $unit {VBP IREF VSS}]
+lappend row [list M60 nmos $unit {IBN IREF VSS}]
+lappend rows [list n $row]
+
 set row {
     {M7 nmos {5 4 8} {NC NC R2}}
     {M10 nmos {5 4 8} {N1 NC D1}}
     {M32 nmos {1 0.13 13} {BUS EN GB}}
     {M33 nmos {1 0.13 1} {GB ENB VSS}}
 }
-foreach input {EN B0 B1 B2 B3 B4} index {2 4 6 8 10 12} {
+foreach input {EN B0 B1 B2 B3 B4 BAND3 BAND4} index {2 4 6 8 10 12 14 16} {
     lappend row [list MI$index nmos {0.5 0.13 1} [list ${input}B $input VSS]]
 }
 lappend rows [list n $row]
@@ -257,7 +271,7 @@ lappend row {M61 nmos {4 0.5 2} {VDD DB VC}}
 lappend rows [list n $row]
 
 set row {}
-foreach input {EN B0 B1 B2 B3 B4} index {1 3 5 7 9 11} {
+foreach input {EN B0 B1 B2 B3 B4 BAND3 BAND4} index {1 3 5 7 9 11 13 15} {
     lappend row [list MI$index pmos {1 0.13 1} [list ${input}B $input VDD]]
 }
 lappend row {M3 pmos {4 2 1} {VBP VBP VDD}}
@@ -281,7 +295,7 @@ lappend row [list M11 pmos $unit {X1 N1 VDD}]
 lappend row [list M13 pmos $unit {X2 N1 VDD}]
 lappend rows [list p $row]
 
-# two-finger dummies at the row ends only; M62 in the schematic stands for them and the spare unit
+# two-finger dummies at the row ends only; M62 in the schematic stands for them
 set end_dummy {5 2 2}
 for {set j 0} {$j < $array_rows} {incr j} {
     set row [list [list dummy_[expr {$j + 1}]_0 nmos $end_dummy {VSS VSS VSS}]]

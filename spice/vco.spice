@@ -5,7 +5,7 @@ xload P M VTUNE IREF VREF B0 B1 B2 B3 B4 CLK ABOVE OUTP OUTM VDD VSS vco_load
 
 * core and tail
 xcore P M TAIL VBN IBN VDD VSS vco_core
-xdac TAIL IBN IREF VBN EN T0 T1 T2 T3 T4 VDD VSS tail_dac
+xdac TAIL IBN IREF VBN EN T0 T1 T2 T3 T4 B3 B4 VDD VSS tail_dac
 .ends
 
 * everything on the tank but the core, the coil is outside on P and M

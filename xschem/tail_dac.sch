@@ -6,7 +6,7 @@ S {}
 E {}
 T {reference and pmos mirror} -1600 -960 0 0 0.4 0.4 {}
 T {bus amplifier} -300 -960 0 0 0.4 0.4 {}
-T {follower, base and bits} 1500 -960 0 0 0.4 0.4 {}
+T {follower, base, bits and band steps} 1500 -960 0 0 0.4 0.4 {}
 T {cascode bias,
 150 mV extra vsg} -1280 -830 0 0 0.2 0.2 {}
 T {mirror input,
@@ -86,16 +86,16 @@ T {gate switch} 3780 -60 0 0 0.2 0.2 {}
 T {gate switch} 3780 130 0 0 0.2 0.2 {}
 T {gate pull-down} 3660 310 0 0 0.2 0.2 {}
 T {gate pull-down} 4030 310 0 0 0.2 0.2 {}
-T {array dummies, 2 fingers at
-each row end and one unit} -150 815 0 0 0.2 0.2 {}
-T {minimum inverters for EN and the bits} -1700 580 0 0 0.2 0.2 {}
+T {array dummies, 2 fingers
+at each row end} 350 815 0 0 0.2 0.2 {}
+T {minimum inverters for EN, the bits and the band bits} -1700 580 0 0 0.2 0.2 {}
 T {start-up: pulls VC up
 while DB sits at VDD
 (replica still off); off
 in regulation, where DB
 is 0.2 V below VC} 280 -585 0 0 0.2 0.2 {}
 N -1800 -760 1300 -760 {}
-N -1800 500 4100 500 {}
+N -1800 500 5060 500 {}
 N -1800 360 1180 360 {}
 N -1580 450 -1580 500 {}
 N -1580 420 -1580 450 {}
@@ -227,8 +227,8 @@ N 1220 390 1220 -100 {}
 N 1180 420 1180 360 {}
 N 1220 450 1220 500 {}
 N 1220 420 1220 450 {}
-N 1220 -100 3900 -100 {}
-N 1540 340 4100 340 {}
+N 1220 -100 4860 -100 {}
+N 1540 340 5060 340 {}
 N 1500 -100 1500 70 {}
 N 1500 100 1510 100 {}
 N 1510 100 1510 60 {}
@@ -331,8 +331,8 @@ N 4020 270 4020 300 {}
 N 3940 390 3940 340 {}
 N 3940 450 3940 500 {}
 N 3940 420 3940 450 {}
-N -1700 620 -400 620 {}
-N -1700 880 -400 880 {}
+N -1700 620 160 620 {}
+N -1700 880 160 880 {}
 N -1600 660 -1600 620 {}
 N -1600 690 -1600 660 {}
 N -1600 840 -1600 880 {}
@@ -379,11 +379,11 @@ N 260 -650 260 -760 {}
 N 260 -590 260 -500 {}
 N 260 -620 270 -620 {}
 N 270 -620 270 -660 {}
-N -180 720 -180 800 {}
-N -220 750 -220 700 {}
-N -220 700 -180 700 {}
-N -180 700 -180 720 {}
-C {devices/iopin.sym} 4100 340 0 0 {name=p1 lab=TAIL}
+N 320 720 320 800 {}
+N 280 750 280 700 {}
+N 280 700 320 700 {}
+N 320 700 320 720 {}
+C {devices/iopin.sym} 5060 340 0 0 {name=p1 lab=TAIL}
 C {devices/iopin.sym} -1800 300 0 1 {name=p2 lab=IBN}
 C {devices/iopin.sym} -1800 360 0 1 {name=p3 lab=IREF}
 C {devices/ipin.sym} -1800 -400 0 0 {name=p4 lab=VBN}
@@ -393,6 +393,8 @@ C {devices/ipin.sym} -1800 -280 0 0 {name=p7 lab=B1}
 C {devices/ipin.sym} -1800 -240 0 0 {name=p8 lab=B2}
 C {devices/ipin.sym} -1800 -200 0 0 {name=p9 lab=B3}
 C {devices/ipin.sym} -1800 -160 0 0 {name=p10 lab=B4}
+C {devices/ipin.sym} -1800 -120 0 0 {name=p13 lab=BAND3}
+C {devices/ipin.sym} -1800 -80 0 0 {name=p14 lab=BAND4}
 C {devices/iopin.sym} -1800 -760 0 1 {name=p11 lab=VDD}
 C {devices/iopin.sym} -1800 500 0 1 {name=p12 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1620 690 0 0 {name=MI1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -576,5 +578,105 @@ C {devices/lab_pin.sym} -500 750 0 1 {name=l105 sig_type=std_logic lab=B4B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -620 0 0 {name=M61 w=8u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -620 0 0 {name=l106 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 270 -660 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 750 0 0 {name=M62 w=140u l=2u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -180 800 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=M62 w=120u l=2u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 800 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {1 unit with BAND3} 4400 515 0 0 0.2 0.2 {}
+T {gate switch} 4260 -60 0 0 0.2 0.2 {}
+T {gate switch} 4260 130 0 0 0.2 0.2 {}
+T {gate pull-down} 4140 310 0 0 0.2 0.2 {}
+T {gate pull-down} 4510 310 0 0 0.2 0.2 {}
+N 4380 -100 4380 -30 {}
+N 4380 0 4390 0 {}
+N 4390 0 4390 -40 {}
+N 4380 30 4380 70 {}
+N 4380 100 4390 100 {}
+N 4390 100 4390 60 {}
+N 4380 130 4380 170 {}
+N 4260 170 4500 170 {}
+N 4380 170 4380 420 {}
+N 4260 170 4260 210 {}
+N 4260 240 4260 270 {}
+N 4260 270 4260 300 {}
+N 4500 170 4500 210 {}
+N 4500 240 4500 270 {}
+N 4500 270 4500 300 {}
+N 4420 390 4420 340 {}
+N 4420 450 4420 500 {}
+N 4420 420 4420 450 {}
+C {devices/lab_pin.sym} 4340 0 0 0 {name=l109 sig_type=std_logic lab=BAND3}
+C {devices/lab_pin.sym} 4390 -40 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4380 50 0 0 {name=l111 sig_type=std_logic lab=HS3}
+C {devices/lab_pin.sym} 4340 100 0 0 {name=l112 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 4390 60 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4380 230 0 1 {name=l114 sig_type=std_logic lab=GS3}
+C {devices/lab_pin.sym} 4300 240 0 1 {name=l115 sig_type=std_logic lab=BAND3B}
+C {devices/lab_pin.sym} 4260 300 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4460 240 0 0 {name=l117 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 4500 300 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4360 0 0 0 {name=M63 w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4360 100 0 0 {name=M64 w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4280 240 0 1 {name=M65 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4480 240 0 0 {name=M66 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 420 0 0 {name=M67 w=20u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 units with BAND4; base of
+10 to 13 units, more in the lower
+bands, where the tank loss is highest} 4880 515 0 0 0.2 0.2 {}
+T {gate switch} 4740 -60 0 0 0.2 0.2 {}
+T {gate switch} 4740 130 0 0 0.2 0.2 {}
+T {gate pull-down} 4620 310 0 0 0.2 0.2 {}
+T {gate pull-down} 4990 310 0 0 0.2 0.2 {}
+N 4860 -100 4860 -30 {}
+N 4860 0 4870 0 {}
+N 4870 0 4870 -40 {}
+N 4860 30 4860 70 {}
+N 4860 100 4870 100 {}
+N 4870 100 4870 60 {}
+N 4860 130 4860 170 {}
+N 4740 170 4980 170 {}
+N 4860 170 4860 420 {}
+N 4740 170 4740 210 {}
+N 4740 240 4740 270 {}
+N 4740 270 4740 300 {}
+N 4980 170 4980 210 {}
+N 4980 240 4980 270 {}
+N 4980 270 4980 300 {}
+N 4900 390 4900 340 {}
+N 4900 450 4900 500 {}
+N 4900 420 4900 450 {}
+C {devices/lab_pin.sym} 4820 0 0 0 {name=l119 sig_type=std_logic lab=BAND4}
+C {devices/lab_pin.sym} 4870 -40 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4860 50 0 0 {name=l121 sig_type=std_logic lab=HS4}
+C {devices/lab_pin.sym} 4820 100 0 0 {name=l122 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 4870 60 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4860 230 0 1 {name=l124 sig_type=std_logic lab=GS4}
+C {devices/lab_pin.sym} 4780 240 0 1 {name=l125 sig_type=std_logic lab=BAND4B}
+C {devices/lab_pin.sym} 4740 300 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4940 240 0 0 {name=l127 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 4980 300 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4840 0 0 0 {name=M68 w=4u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4840 100 0 0 {name=M69 w=4u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4760 240 0 1 {name=M70 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4960 240 0 0 {name=M71 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4880 420 0 0 {name=M72 w=40u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -240 660 -240 620 {}
+N -240 690 -240 660 {}
+N -240 840 -240 880 {}
+N -240 810 -240 840 {}
+N -240 720 -240 780 {}
+N -280 690 -280 810 {}
+N -280 750 -300 750 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 690 0 0 {name=MI13 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 810 0 0 {name=MI14 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -300 750 0 0 {name=l129 sig_type=std_logic lab=BAND3}
+C {devices/lab_pin.sym} -240 750 0 1 {name=l130 sig_type=std_logic lab=BAND3B}
+N 60 660 60 620 {}
+N 60 690 60 660 {}
+N 60 840 60 880 {}
+N 60 810 60 840 {}
+N 60 720 60 780 {}
+N 20 690 20 810 {}
+N 20 750 0 750 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 690 0 0 {name=MI15 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 810 0 0 {name=MI16 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 0 750 0 0 {name=l131 sig_type=std_logic lab=BAND4}
+C {devices/lab_pin.sym} 60 750 0 1 {name=l132 sig_type=std_logic lab=BAND4B}

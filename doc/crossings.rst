@@ -4,7 +4,8 @@ Crossings
 The corners that CI runs pair slow transistors with low supply and cold, and fast transistors with high supply
 and heat. The specification's supply range (1.08 to 1.32 V) and temperature range (-20 to 85 C), and the
 PDK's separate resistor and capacitor corners, also allow crossings of these. Each block's shortest bench is
-run once at the crossings, outside CI, and held to the limit of its own row.
+run once at the crossings, outside CI, and held to the limit of its own row. The start-up, whose margin is
+least hot and at low supply, is run at every crossing of the supply and temperature ends.
 
 Corners
 -------
@@ -42,11 +43,6 @@ Corners
      - 1.2 V
      - 27 C
      - wcs
-   * - typ_hot_low
-     - tt
-     - 1.08 V
-     - 85 C
-     - typical
 
 slow_cold and fast_hot are the CI corners and are kept for reference. The HBT corner follows the resistors at
 the first three corners and is typical at the last two. It has no effect, because the macro contains no HBT.
@@ -54,13 +50,15 @@ the first three corners and is typical at the last two. It has no effect, becaus
 Running
 -------
 
-``make crossings`` runs ``signoff run`` on ``crossings/crossings.toml`` and leaves the report, and each run's
-deck and log, in ``build/signoff/crossings``. The configuration is kept outside ``signoff/`` so that CI does
-not run it. ``make crossings JOBS=2`` limits the number of simulations run at once. The last line printed is
+``make crossings`` runs ``signoff run`` on ``crossings/crossings.toml`` and ``crossings/startup.toml`` and
+leaves the reports, and each run's deck and log, in ``build/signoff/crossings`` and ``build/signoff/startup``.
+The configurations are kept outside ``signoff/`` so that CI does not run them. ``make crossings JOBS=2`` limits the number of simulations run at once. The last line printed is
 the verdict, and make exits non-zero when a row misses.
 
 The long benches (band, trim, bias_startup and dac_loop) are not run at the crossings, and neither is a
-mismatch draw. The start-up bench runs at typ_hot_low alone, with the unshielded coil.
+mismatch draw. ``crossings/startup.toml`` holds the start-up and loop-gain benches at the twelve crossings of
+1.08 and 1.32 V with -20 and 85 C and typical, slow and fast transistors, the resistors and capacitors
+following the transistors (wcs with ss, bcs with ff).
 
 Results
 -------
@@ -119,23 +117,23 @@ schematic. unsh. is the unshielded coil (pgs 0) and PGS the patterned ground shi
      - 413.5
      - 406.7
      - met
-   * - startup_loop_gain (loopgain.loop_gain), unsh.
+   * - startup_loop_gain (loopgain.loop_gain), unsh., lowest of band codes 7, 15, 23 and 31
      - extracted tank side
      - at least 1.1
-     - 1.201
-     - 1.032
-     - 1.076
-     - 1.196
-     - 1.074
-     - missed at fast_hot_low, fast_hot and fast_mos_slow_rc
-   * - startup_loop_gain (loopgain.loop_gain), PGS
+     - 1.431
+     - 1.185
+     - 1.233
+     - 1.375
+     - 1.268
+     - met
+   * - startup_loop_gain (loopgain.loop_gain), PGS, lowest of band codes 7, 15, 23 and 31
      - extracted tank side
      - at least 1.1
-     - 1.476
-     - 1.286
-     - 1.343
-     - 1.497
-     - 1.320
+     - 1.766
+     - 1.539
+     - 1.603
+     - 1.792
+     - 1.588
      - met
    * - buffer_swing (buffer_swing.swing_mv)
      - schematic
@@ -149,127 +147,152 @@ schematic. unsh. is the unshielded coil (pgs 0) and PGS the patterned ground shi
    * - core_gm (core_gm.neg_g_ms)
      - extracted
      - at least 1.46 mS
-     - 1.913
-     - 1.505
-     - 1.548
-     - 1.757
-     - 1.694
+     - 1.903
+     - 1.494
+     - 1.537
+     - 1.747
+     - 1.682
      - met
-   * - tail_ratio (tail_unit.tail_error_pct), code 0
+   * - tail_ratio (tail_unit.tail_error_pct), code 0, largest of the four base steps
      - extracted
      - -5 to 5%
      - -0.82
-     - 2.96
-     - 3.64
-     - 0.01
-     - 1.16
+     - 3.16
+     - 3.84
+     - 0.02
+     - 1.18
      - met
-   * - tail_ratio (tail_unit.tail_error_pct), code 31
+   * - tail_ratio (tail_unit.tail_error_pct), code 31, largest of the four base steps
      - extracted
      - -5 to 5%
      - -0.82
-     - 0.89
-     - 1.57
+     - 0.94
+     - 1.62
      - -0.01
      - 0.91
      - met
    * - varactor_tune (varactor_tune.tune_bottom_pct)
      - extracted
      - at least 2%
-     - 2.83
-     - 2.88
-     - 2.88
-     - 2.74
-     - 3.00
+     - 2.82
+     - 2.87
+     - 2.87
+     - 2.73
+     - 2.98
      - met
    * - band_bank_q (band_bank_lsb.q_on)
      - extracted
      - at least 40
-     - 52.5
-     - 59.4
-     - 73.5
-     - 72.4
-     - 61.9
+     - 49.7
+     - 56.2
+     - 69.5
+     - 68.4
+     - 58.6
      - met
 
-Every bench ran and gave its figures at every crossing, so no block stopped working. The verdict of the run
-was ``SIGNOFF FAIL crossings (not signed off)``, with 8 of the 9 rows met.
+Every bench ran and gave its figures at every crossing, so no block stopped working. The verdict of
+``signoff run crossings/crossings.toml`` on this revision's extraction, run once, was ``SIGNOFF PASS
+crossings``, with every row met.
 
 The comparator limits come from the trim budget, which allows the comparator 0.5 mV of offset at one sigma,
 and from the sequencer, which samples ABOVE half a 40 MHz period after the deciding edge. The buffer limit is
 the divider's input swing of 300 mV peak differential into 20 fF per side, and the trip window is that of the
 trim budget. The other limits are those of the block configurations and of the loop-gain row.
 
-Missed row
-----------
+Start-up at every crossing
+--------------------------
 
-The code-0 loop gain with the unshielded coil, at band code 31 and VTUNE 1.0 V, falls below 1.1 at three
-crossings:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Loop gain
-     - Short of 1.1
-     - Tank resistance
-     - Frequency
-   * - fast_hot_low
-     - 1.032
-     - 0.068 (6.2%)
-     - 679 ohm
-     - 2.246 GHz
-   * - fast_hot
-     - 1.076
-     - 0.024 (2.2%)
-     - 685 ohm
-     - 2.250 GHz
-   * - fast_mos_slow_rc
-     - 1.074
-     - 0.026 (2.3%)
-     - 638 ohm
-     - 2.150 GHz
-
-The fast_hot figure is the same case as the loop-gain row of the CI configuration at that corner. The worst
-case is fast transistors and heat at the low supply, where the core's conductance is lowest (core_gm 1.505 mS,
-which still meets its own limit of 1.46 mS). At fast_mos_slow_rc the fast transistors meet a lower tank
-resistance. The shielded coil meets the row at every crossing, with 1.286 or more. The loop gain stays above 1
-at every crossing, and whether start-up within 200 ns holds there is decided by the startup bench, which was
-not run at the crossings. The miss is not mended.
-
-Start-up at low supply and heat
--------------------------------
-
-``crossings/startup.toml`` holds the start-up and loop-gain benches at every crossing of the supply and
-temperature ends with typical, slow and fast transistors, the resistors and capacitors following the
-transistors. With the unshielded coil at band code 31 and VTUNE 1.0 V, tail code 0, three of them fail on
-the extraction of commit c15340a (``signoff sim crossings/startup.toml BENCH --corner CORNER --at pgs=0``):
+The start-up bench runs at tail code 0 and VTUNE 1.0 V at band code 31, the bottom of the band, with the
+unshielded coil, and at band code 7, the bottom of the first base step, with both coils. The loop-gain bench
+runs at the bottom of every base step (band codes 7, 15, 23 and 31) with both coils. Every run was made once
+with ``signoff run crossings/startup.toml`` on this revision's extraction, whose verdict was ``SIGNOFF PASS
+startup``. Times are from enable to 90% of the final swing, and the loop gain is the lowest of the four band
+codes.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code-0 loop gain
-     - Start-up
-   * - slow_low_hot (ss, 1.08 V, 85 C, wcs)
-     - 0.972
-     - failed, 2.13 mV at 300 ns and decaying, against 0.38 mV of noise before enable
-   * - fast_low_hot (ff, 1.08 V, 85 C, bcs)
-     - 1.024
-     - failed, 48.6 mV at 300 ns and still growing, 18% over the last 25 ns
-   * - typ_low_hot (tt, 1.08 V, 85 C)
-     - 0.984 (earlier run)
-     - failed, 16.3 mV and falling (earlier run, below)
+     - Start-up, unsh., code 31
+     - Start-up, unsh., code 7
+     - Start-up, PGS, code 7
+     - Loop gain, unsh.
+     - Loop gain, PGS
+   * - typ_low_cold
+     - 75.6 ns
+     - 70.0 ns
+     - 38.6 ns
+     - 1.393
+     - 1.771
+   * - typ_low_hot
+     - 79.0 ns
+     - 78.2 ns
+     - 31.7 ns
+     - 1.160
+     - 1.483
+   * - typ_high_cold
+     - 56.3 ns
+     - 59.7 ns
+     - 33.1 ns
+     - 1.441
+     - 1.835
+   * - typ_high_hot
+     - 61.4 ns
+     - 61.4 ns
+     - 25.6 ns
+     - 1.210
+     - 1.556
+   * - slow_low_cold
+     - 90.3 ns
+     - 85.8 ns
+     - 49.9 ns
+     - 1.431
+     - 1.766
+   * - slow_low_hot
+     - 100.6 ns
+     - 90.7 ns
+     - 42.3 ns
+     - 1.169
+     - 1.450
+   * - slow_high_cold
+     - 72.9 ns
+     - 65.0 ns
+     - 33.9 ns
+     - 1.470
+     - 1.822
+   * - slow_high_hot
+     - 74.8 ns
+     - 74.8 ns
+     - 28.6 ns
+     - 1.219
+     - 1.522
+   * - fast_low_cold
+     - 56.7 ns
+     - 55.2 ns
+     - 29.4 ns
+     - 1.401
+     - 1.821
+   * - fast_low_hot
+     - 55.5 ns
+     - 58.5 ns
+     - 25.9 ns
+     - 1.185
+     - 1.539
+   * - fast_high_cold
+     - 42.9 ns
+     - 47.3 ns
+     - 22.5 ns
+     - 1.451
+     - 1.889
+   * - fast_high_hot
+     - 45.7 ns
+     - 52.1 ns
+     - 23.0 ns
+     - 1.233
+     - 1.603
 
-The tail code 0 runs the core on the base current alone, which does not cover the loss of the unshielded
-tank at the band bottom hot and at low supply. These cases stand in the pending list.
-
-Start-up at typical transistors, low supply and heat
-----------------------------------------------------
-
-At tt, 1.08 V and 85 C with the unshielded coil the tail code 0 leaves the core close to a loop gain of one.
-The start-up bench, run once on this revision's extraction (``signoff sim crossings/crossings.toml startup
---corner typ_hot_low --at pgs=0``), ends with a swing of 16.3 mV that is still falling, 32% below the window
-before it, at 2.222 GHz. That is not a start, and the bench prints no time, so the row fails there. It is the
-same shortfall as the code-0 loop gain at fast_hot and stands in the pending list with it. The corner was not
-run through the whole of ``make crossings``.
+The limits are 200 ns and a loop gain of 1.1. The longest start is 100.6 ns, at ss, 1.08 V and 85 C at band
+code 31, and the lowest loop gain is 1.160, at tt, 1.08 V and 85 C at band code 7. With the unshielded coil the
+loop gain is lowest at band code 7 at every crossing, because the first step keeps the base at 10 units for
+the shielded coil's code-0 swing at 2.60 GHz. Band code 31 grows to a larger swing and band code 7 has
+the lower loop gain, and neither starts later at every crossing, so both are run.

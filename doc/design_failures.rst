@@ -220,8 +220,8 @@ edges and the bottom code's tuning:
    fast_hot on the schematic. Wider PMOS alone (80 um) gave 1% more but put the band top under 2.60 GHz.
 #. Gate bias resistors of the NMOS pair from 40 to 80 um of rppd gave 0.5% more.
 
-With the extraction the figure is 1.076, and the start-up row (at most 200 ns) is still met. The row stands
-as unmet in the pending list with that figure.
+With the extraction the figure was 1.076, and the start-up row (at most 200 ns) was still met. The base now
+follows the band code (start-up at low supply and heat, below), which meets the row.
 
 Extracted transients past CI's limit
 ------------------------------------
@@ -576,3 +576,45 @@ shielded one, and VTUNE was set again by interpolating the sweep with those offs
 its frequency after DONE (f_ghz). In the CI run of commit 06e1445 the trim runs read 2.3003, 2.2997 and 2.2994
 GHz and 2.6000, 2.5988 and 2.5984 GHz, with codes 8, 8 and 9 and 1, 1 and 1 and swings of 398.2, 394.4 and
 404.2 mV and 390.3, 387.1 and 374.9 mV; decision_settling read 1.92, 0.57 and 1.62 mV.
+
+Start-up at low supply and heat
+-------------------------------
+With the unshielded coil at band code 31, VTUNE 1.0 V and tail code 0, the core ran on the base current of 10
+units alone, which did not cover the tank's loss hot and at low supply. On the extraction of commit c15340a
+(``crossings/startup.toml``, signoff sim) the code-0 loop gain was 0.972 at ss, 1.08 V, 85 C with wcs passives
+and 1.024 at ff, 1.08 V, 85 C with bcs passives, and both start-up runs failed. The first ended at 2.13 mV after
+300 ns, against 0.38 mV of noise before enable, and was decaying. The second reached 48.6 mV and was still
+growing by 18% over its last 25 ns. At tt, 1.08 V, 85 C the loop gain was 0.984. CI had paired slow
+transistors with cold only, and run the start-up bench at the crossings at tt alone.
+
+The base cannot rise at every band code, because code 0 with the shielded coil at 2.60 GHz must stay under the
+trip. The loss falls as the frequency rises, so the base now follows the band code. BAND3 switches one more
+unit and BAND4 two more, gate-switched from the bus like the DAC bits, which gives 10, 11, 12 and 13 units over
+the four steps of eight band codes. Runs of the loopgain bench with the base device scaled in copies of the
+schematic and extracted netlists chose the steps. At 10 units the loop gain at tt, 1.08 V, 85 C was 1.160,
+1.094, 1.033 and 0.984 at band codes 7, 15, 23 and 31 (the bottom of each step), so one step on BAND4 alone
+leaves band code 15 under 1.1. With 11 and 12 units the scaled copies gave 1.177 and 1.186 at codes 15 and 23,
+and the redrawn DAC gives 1.199 at code 31 with 13 units, since the loop gain grows more slowly than the
+current. The tail DAC's array then needs
+two more slots. The VBP and IBN copies of the reference, which feed only bias lines, moved to a row of their own
+beside the band-step switches, and the single BAND3 unit shares the outermost free pair of slots with the
+amplifier's bias unit. The block grew from 135 x 267 um to 138 x 291 um.
+
+At every crossing of 1.08 and 1.32 V with -20 and 85 C and tt, ss and ff transistors the code-0 loop gain is now
+at least 1.160 unshielded and 1.450 shielded, and the start-up takes at most 100.6 ns (``crossings/startup.toml``,
+crossings record). With the shielded coil at VTUNE 0.2 V, code 0 at the top of the second, third and fourth
+steps (band codes 8, 16 and 24) gives 389.7 to 394.3 mV at typ, 376.1 to 389.6 mV at slow_cold and 399.1 to
+402.3 mV at fast_hot (startup bench with ``--at pgs=1 --at band=CODE --at vt=0.2``, signoff sim, extraction),
+under the lowest trip of the 20 mismatch draws at each corner (404.8, 399.6 and 405.5 mV).
+
+Band deck reading code 8 before it settles
+------------------------------------------
+The base steps at band codes 8, 16 and 24 were checked in the band deck, which holds the tail code at 12 and
+waits 16 ns after code 8. At slow_cold with the unshielded coil (signoff sim of copies of the deck on the
+extraction) the step from code 7 to 8 at VTUNE 1.0 V read 0.836% with that wait and 1.113% with 150 ns. A copy
+that also stepped the tail code down where the base steps up, which holds the tail current at 22 units, read
+0.911% and 1.134%, and one with the DAC's band inputs tied low, which has no base step, 0.827% and 1.134%. The
+frequency after code 8 therefore keeps falling for more than 100 ns, by about 0.3% at VTUNE 1.0 V and 0.07% at
+0.2 V, whether or not the base steps, and the base step itself moves the settled step by about 0.02%. The
+band deck is unchanged and still reads code 8 before it settles. Its cause is not found, and the gap stands in
+the pending list.

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 through it and reported only faults they could show. A second review of the plan added S1 to S3, and the
 first transistor runs added N1 to N3. A review of the first landing, made from its netlists, benches and
 logs and a rerun of its CI on a clean clone, added V1 to V7. A review of the drawn blocks and of CI's CPU time,
-made by reading the layout scripts, querying the GDS and ngspice's own counters, added L1 to L4, C1 and B1. Each figure names its configuration
+made by reading the layout scripts, querying the GDS and ngspice's own counters, added L1 to L4, C1 and B1.
+The start-up runs at every crossing added H1. Each figure names its configuration
 (``signoff/rictanktrim.toml`` unless another is named), bench and corner, and says whether the four drawn
 blocks ran extracted or as schematics.
 
@@ -25,17 +26,19 @@ blocks ran extracted or as schematics.
      - The NMOS pair is cross-coupled through MIM and biased at VBN from a replica, which holds the tail node
        near 150 to 200 mV. The tail mirror is regulated to the tail voltage by an amplifier, because the unit
        device loses 10% from 0.3 to 0.12 V of drain voltage.
-     - Bench core_op at slow_cold, codes 0, 16 and 31 (run once, not a CI row): tail Vds 207, 167 and 144 mV, tail current -0.82, -0.84 and -0.91% from (10 + code) times the current
-       reaching IREF at codes 0, 16 and 31. The bench's 1 Mohm source impedance takes about 2% of the 20 uA, so
+     - Bench core_op at slow_cold, band code 31 (a base of 13 units), codes 0, 16 and 31 (signoff sim on the
+       extraction, run once, not a CI row): tail Vds 193, 154 and 129 mV, tail current -0.83, -0.87 and -1.04%
+       from (13 + code) times the current reaching IREF. The bench's 1 Mohm source impedance takes about 2% of the 20 uA, so
        against a nominal 20 uA the tail is about 2.7% low.
    * - R2
      - serious
      - fast_hot with the unshielded coil at band code 31: the loop gain at code 0 is about 1.0 for
        practical sizes, so start-up within 200 ns fails.
-     - Base current of 10 units (0.20 mA) and core pairs in weak inversion. The stand-in of the first loop-gain
-       bench is replaced by the real tank side (V4).
-     - Rows startup and startup_loop_gain at every corner with both coils (CI, extracted). The loop gain misses
-       1.1 at fast_hot with the unshielded coil and is listed as pending.
+     - Base current of 10 units (0.20 mA) at the top of the band, stepped up to 13 units below it (H1), and
+       core pairs in weak inversion. The stand-in of the first loop-gain bench is replaced by the real tank
+       side (V4).
+     - Rows startup and startup_loop_gain at every corner with both coils (CI, extracted), the loop gain at the
+       bottom of each base step.
    * - R3
      - serious
      - With its gates on the tank common mode and its well on VTUNE, the varactor never accumulates at typ or
@@ -172,16 +175,16 @@ blocks ran extracted or as schematics.
        the band and at most 420 mV with the shielded coil at 2.60 GHz, while the varactor's RF loss and the
        drawn parasitics move both.
      - The band is set by the extraction (pairs of 50 um, no fixed MIM), and the trim point of each corner
-       comes from a small-signal sweep of the extracted tank side. The base stays at 10 units, because the
-       shielded coil's code-0 swing sets it.
-     - Rows trimmed_swing, function_typ and startup (CI, extracted). The code-0 loop gain stays under 1.1 at
-       fast_hot with the unshielded coil and is listed as pending with three attempts.
+       comes from a small-signal sweep of the extracted tank side. The base is 10 units at the top of the band,
+       where the shielded coil's code-0 swing sets it, and steps up to 13 units below it (H1).
+     - Rows trimmed_swing, function_typ, startup and startup_loop_gain (CI, extracted).
    * - V4
      - serious
      - The loop gain was taken on a stand-in of MIM and rppd, which gave 1.02 at fast_hot while start-up took
        64 ns.
      - Bench loopgain splits the core's admittance from the real tank side (varactor, bank, detector,
-       comparator and buffer) at band code 31 and VTUNE 1.0 V, with both coils. The stand-in is gone.
+       comparator and buffer) at VTUNE 1.0 V and the bottom of each base step (band codes 7, 15, 23 and 31), with
+       both coils. The stand-in is gone.
      - Row startup_loop_gain (CI, at least 1.1) and the base-current fault, which it catches.
    * - V5
      - moderate
@@ -276,5 +279,11 @@ blocks ran extracted or as schematics.
        the final swing is 1.4 mV: nothing had started.
      - A run whose final swing has not grown to 30 times the noise before enable and to 50 mV, drifts by more
        than 5% or runs outside 1.8 to 3.2 GHz prints no time and fails.
-     - That crossing in ``crossings/crossings.toml`` (crossings record): on the extraction the swing is 16.3 mV at
-       the end and falling, and the run fails. Listed as pending with startup_loop_gain.
+     - That crossing in ``crossings/startup.toml`` (crossings record), which starts since the base follows the
+       band code (H1).
+   * - H1
+     - serious
+     - ss and ff at 1.08 V and 85 C, unshielded coil, band code 31, tail code 0: no start, loop gain 0.972 and
+       1.024.
+     - Base of 10 to 13 units, stepped by BAND[4:3].
+     - ``crossings/startup.toml`` at every crossing; loopgain rows at band codes 7, 15, 23 and 31.

@@ -5,6 +5,9 @@ devices, MIM capacitors and poly resistors of the PDK, with the tank coil outsid
 terminals. The band is set by a 5-bit code that the tester chooses from a measured frequency, and the swing is
 trimmed on chip to 400 mV peak differential: a successive-approximation sequencer steps a 5-bit tail DAC until
 a replica-referenced peak detector and a StrongARM comparator say that the swing has reached the threshold.
+The tail's base current follows the two upper band bits, from 10 units of the reference current in the top
+eight band codes to 13 units in the bottom eight, where the tank loss is highest, so that the oscillator starts
+at tail code 0 in every band.
 
 The trim is ratiometric. The detector followers are AC-coupled to the tank and biased from a tap of VREF, and
 the replica follower that faces them sits on a higher tap of the same divider and runs at three times the
@@ -19,7 +22,7 @@ rectification drop over temperature, so the threshold is set by VREF and one res
           +----------+     +-----------+     +------+
    P,M ---| varactor |-----| band_bank |-----| coil |   outside, on the P and M terminals
           +----------+     +-----------+     +------+
-   P,M ---| vco_core |--- TAIL ---| tail_dac |<--- IREF, EN, tail code
+   P,M ---| vco_core |--- TAIL ---| tail_dac |<--- IREF, EN, tail code, BAND[4:3]
           +----------+            +----------+
    P,M ---| cml_buffer |---> OUTP, OUTM (20 fF each)
    P,M ---| amp_detector |--- DET, REP --->| strongarm |--- ABOVE --->| tail_sar |---> TAIL[4:0], DONE
@@ -34,7 +37,7 @@ rectification drop over temperature, so the threshold is set by VREF and one res
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply for analog and logic |
 | P, M | analog | | tank terminals for the outside coil |
 | EN | input | CMOS | enables the tail current |
-| BAND[4:0] | input | CMOS | band code, set by the tester |
+| BAND[4:0] | input | CMOS | band code, set by the tester; BAND[4:3] also step the tail's base current |
 | VTUNE | analog input | 0.2 to 1.0 V | varactor tuning, frequency falls as VTUNE rises |
 | IREF | analog input | 20 uA into the pin | reference current for every bias |
 | VREF | analog input | 0.80 V | amplitude reference |
@@ -122,7 +125,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 |---|---|
 | `make` | netlists from the xschem schematics, GDS of the drawn blocks from their Magic scripts, their extraction with the fingers joined, and the sequencer compiled for ngspice's d_cosim |
 | `make rules` | the project's own LU.b and wide-line spacing measure on every GDS |
-| `make crossings` | block benches at the crossings of the ranges, outside CI (record in `doc/crossings.rst`) |
+| `make crossings` | block benches at the crossings of the ranges and the start-up at every crossing, outside CI (record in `doc/crossings.rst`) |
 | `make run` | the whole-circuit trim at typical with the shielded coil, on the extraction, 29 min in the CI run of commit 06e1445 beside nine other runs; prints the chosen code, swing and power |
 | `make test` | the project's own tests: coil model, directed sequencer testbench, rule measure, finger joining, bank code bench and bus-loop phase margin |
 | `bash .ci/run` | build, tests, `signoff run` on every configuration in `signoff/`, and the pending list |
@@ -162,7 +165,7 @@ layers out, and `layout/resistor_layers.py` adds them to the GDS.
 | Block | Size | Arrangement |
 |---|---|---|
 | vco_core | 106 x 46 um | each pair device as two 5-finger units in A B B A order with dummies, halves mirrored, VBN replica below |
-| tail_dac | 135 x 267 um | 6 x 8 array of 20 um / 2 um units with the sensed and reference units at its centre and dummies at the row ends, a Metal5 VSS mesh with its pin at the middle, amplifier rows and the 1.0 pF Miller MIM |
+| tail_dac | 138 x 291 um | 6 x 8 array of 20 um / 2 um units (base, band steps and bits) with the sensed and reference units at its centre and dummies at the row ends, a Metal5 VSS mesh with its pin at the middle, switch and amplifier rows and the 1.0 pF Miller MIM |
 | varactor | 69 x 45 um | twelve single-finger PMOS a side, each gate in its own n-well tap ring |
 | band_bank | 183 x 42 um | 31 slices in one array, sixteen of bit 4 farthest from the bit drivers and bit 0 beside them, each bit's switch-node tracks starting at its first slice, unit MIMs of 3.37 um a side for bit 0 down to 3.16 um for bits 3 and 4 |
 
@@ -188,7 +191,7 @@ beside wide lines on Metal1 to Metal5 and TopMetal2.
 |---|---|
 | xschem | leaf cells, drawn by hand except band_bank, which `band_bank.py` writes |
 | layout | Magic scripts of the drawn blocks, the project's own rule script and the finger-joining script for the extraction |
-| crossings | the configuration of the block benches at the crossings of the ranges (make crossings) |
+| crossings | the configurations of the block benches at the crossings of the ranges and of the start-up at every crossing (make crossings) |
 | spice | the coil model, the tank side (`vco`), the macro (`rictanktrim`), the estimate of the wiring between the drawn blocks and the band point that the trim and decision decks share (`band_point`), hand-written |
 | rtl | the sequencer and its d_cosim wrapper |
 | bench | ngspice decks of the rows and of the blocks |

@@ -6,9 +6,9 @@ rictanktrim band coverage on the tank side, band code stepped at VTUNE 1.0 V and
 * settled to 0.01 and 0.03% (codes 7 to 8 and 15 to 16, schematic, in the design failures), 5 and 8 ns after
 * bits 0 and 1, scaled from bit 2 by their slice counts, and 4 ns after a code that only turns a bit on. The
 * oscillation starts from a kick that gives it about its final swing at once, and the first point is read
-* 50 ns later. Each code is read for 6 periods in the 4 ns before the next step. The bias networks of the
-* core and tail still pull the frequency down by 0.001 to 0.003% a ns during the sweep, which adds to each
-* step and so reads the steps high, not low.
+* 50 ns later. Each code is read for 6 periods in the 4 ns before the next step. As the bias networks settle
+* with the swing, a held code's frequency still rises by 0.36% over the first 250 ns (typ, unshielded coil),
+* which reads a step up to 0.05% low (codes 7 to 8); the largest steps keep more than 0.3% of margin.
 .param pgs=1
 .param edge=200p
 .param vt=1.0
@@ -46,7 +46,9 @@ vhigh high_drive 0 {vdd}
 vlow low_drive 0 0
 rhigh high_drive high_pin 200
 rlow low_drive low_pin 200
-ven en_drive 0 pwl(0 0 2n 0 2.2n {vdd})
+* EN is high in the operating point, so that the tail DAC's start after EN (about 100 ns) does not move the
+* first codes
+ven en_drive 0 {vdd}
 ren en_drive en_pin 200
 xen_buf en en_pin vdd 0 sg13g2_buf_1
 xtail_high tail_high high_pin vdd 0 sg13g2_buf_1

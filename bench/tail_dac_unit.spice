@@ -1,4 +1,4 @@
-* tail_dac unit: tail current at codes 0 and 31 and at each band step against the reference ratio
+* tail_dac unit: tail current at codes 0 and 31 in each base step against the reference ratio
 .param code=0
 .param step=0
 

@@ -212,7 +212,7 @@ foreach pair $pairs entry [lsort -real -index 0 $order] {
 }
 
 # the single unit of BAND3 and the amplifier's bias unit take the outermost free pair; VBP and IBN feed
-# only bias lines and are drawn in the amplifier rows
+# only bias lines and are drawn beside the base-step switches
 set free {}
 foreach pair [lreverse $pairs] {
     lassign $pair distance i j mi mj
@@ -237,7 +237,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
 }
 lappend rows [list n $row]
 
-# band step switches, and the reference copies that feed bias lines only
+# base-step switches, and the reference copies that feed bias lines only
 set row {}
 foreach bit {3 4} fingers {2 4} first {63 68} {
     lappend row [list M$first nmos [list 1 0.13 $fingers] [list BUS BAND$bit HS$bit]]

@@ -7,8 +7,8 @@ rictanktrim band coverage on the tank side, band code stepped at VTUNE 1.0 V and
 * bits 0 and 1, scaled from bit 2 by their slice counts, and 4 ns after a code that only turns a bit on. The
 * oscillation starts from a kick that gives it about its final swing at once, and the first point is read
 * 50 ns later. Each code is read for 6 periods in the 4 ns before the next step. As the bias networks settle
-* with the swing, a held code's frequency still rises by 0.36% over the first 250 ns (typ, unshielded coil),
-* which reads a step up to 0.05% low (codes 7 to 8); the largest steps keep more than 0.3% of margin.
+* with the swing, a held code's frequency still rises over the sweep, by 0.36% at typ and 0.86% at slow_cold
+* (unshielded coil), which reads a step up to 0.05 and 0.11% low; a sweep after the rise is not built.
 .param pgs=1
 .param edge=200p
 .param vt=1.0

@@ -557,7 +557,11 @@ With xtrtol 20 in the trim deck (trtol of one in the trim deck, above), the CI r
 CPU-minutes and 3475 s: the trim runs 19.5 to 38.1 min each, the band runs 27.9 to 39.2 min, the decision runs
 15.0 to 19.7 min and the start-up runs 7.4 to 9.0 min. Still over the budget of 300 CPU-minutes, with the band
 runs now the largest share. The CI run of commit 06e1445, with the trim band points set again, took 374
-CPU-minutes and 3415 s.
+CPU-minutes and 3415 s. The CI run of commit 5510880, with the base current that follows the band code, took
+537 CPU-minutes and 4888 s: the trim runs 34.0 to 42.0 min, the band runs 37.2 to 57.5 min, the decision runs
+21.1 to 27.9 min and the start-up runs 8.0 to 10.6 min. The startup bench at typ with the unshielded coil,
+alone on the same machine, took 6.7 min there and 4.9 min on commit 06e1445, where the final swing at band
+code 31 was 114 mV against 221 mV.
 
 Trim band points off their frequencies
 --------------------------------------
@@ -607,14 +611,30 @@ steps (band codes 8, 16 and 24) gives 389.7 to 394.3 mV at typ, 376.1 to 389.6 m
 402.3 mV at fast_hot (startup bench with ``--at pgs=1 --at band=CODE --at vt=0.2``, signoff sim, extraction),
 under the lowest trip of the 20 mismatch draws at each corner (404.8, 399.6 and 405.5 mV).
 
-Band deck reading code 8 before it settles
-------------------------------------------
+Band deck reading its first codes during the tail's start
+---------------------------------------------------------
 The base steps at band codes 8, 16 and 24 were checked in the band deck, which holds the tail code at 12 and
 waits 16 ns after code 8. At slow_cold with the unshielded coil (signoff sim of copies of the deck on the
 extraction) the step from code 7 to 8 at VTUNE 1.0 V read 0.836% with that wait and 1.113% with 150 ns. A copy
 that also stepped the tail code down where the base steps up, which holds the tail current at 22 units, read
-0.911% and 1.134%, and one with the DAC's band inputs tied low, which has no base step, 0.827% and 1.134%. The
-frequency after code 8 therefore keeps falling for more than 100 ns, by about 0.3% at VTUNE 1.0 V and 0.07% at
-0.2 V, whether or not the base steps, and the base step itself moves the settled step by about 0.02%. The
-band deck is unchanged and still reads code 8 before it settles. Its cause is not found, and the gap stands in
-the pending list.
+0.911% and 1.134%, and one with the DAC's band inputs tied low, which has no base step, 0.827% and 1.134%, so
+the frequency after code 8 kept falling for more than 100 ns whether or not the base stepped. The CI run of
+commit 1fe3a57 then read band_step at 1.372 and 1.340% at typ (unshielded and shielded), over the 1.2% limit,
+against 1.053 and 1.098% in the CI run of commit 06e1445. Its steps alternated over the first eight codes of
+each VTUNE run, and from code 8 on its frequencies agreed with the earlier run's within 0.02%.
+
+Each VTUNE run of the deck raised EN 2 ns in and read code 0 at 50 ns, while the tail DAC's bus loop was
+still bringing the tail current up after EN (about 100 ns), so the first codes were read at a swing, and a
+frequency, that was still moving. Copies of the deck at typ with the unshielded coil read 1.053% with the tail
+DAC of commit c15340a, whose start is different, and 0.798% with the first code read at 200 ns. EN is now
+high in the operating point. The deck then reads 0.781 and 0.716% at typ and 0.769% at slow_cold (unshielded),
+with no alternation, and the step from 7 to 8 at slow_cold and VTUNE 1.0 V reads 0.667% with the 16 ns wait
+and 0.471% with 150 ns (signoff sim, extraction). In the CI run of commit 5510880 the largest steps are 0.693
+to 0.781% at every corner with both coils.
+
+With EN settled a held code's frequency still rises as the bias networks settle with the swing. A copy of the
+deck with the code held at 0 (VTUNE 1.0 V, unshielded coil, read at the deck's windows from 50 to 404 ns)
+rose by 0.36% at typ, nearly all of it in the first 250 ns, and by 0.86% at slow_cold, still rising at the
+end. Each step therefore reads low by the rise between its two reads: at most 0.053% at typ (codes 7 to 8)
+and 0.114% at slow_cold (codes 1 to 2). A deck that sweeps only after the rise has settled (about 250 ns
+more for each VTUNE run at typ, more at slow_cold) is not built, and the gap stands in the pending list.

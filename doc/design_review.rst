@@ -122,8 +122,8 @@ blocks ran extracted or as schematics.
      - Rows trimmed_swing and function_typ (CI, bench trim). The trimsearch bench will take the same points.
        A small-signal sweep of the extracted tank side at tail code 0 later put those points 0.3 to 3.1% above
        2.30 and 2.60 GHz. They were set again from it and the trim deck's own frequency, which it now prints:
-       2.2994 to 2.3003 and 2.5984 to 2.6000 GHz, codes 8, 8, 9 and 1, 1, 1 (CI run of commit 06e1445, design
-       failures).
+       2.2989 to 2.2997 and 2.5981 to 2.5997 GHz, codes 5, 5, 6 and 1, 1, 1 with the base steps of H1 (CI run
+       of commit 5510880, design failures).
    * - N1
      - serious
      - The coil's Rp went straight to VSS, so the PMOS pair drove about 0.5 mA of DC into it. With the
@@ -227,17 +227,19 @@ blocks ran extracted or as schematics.
        but cut the off-state Q from 67.6 to 17.0, and grouped pull-ups did not (design failures).
      - Bench band_bank_codes (``signoff/band_bank.toml``, extracted): largest step 1.089, 1.082 and 1.148
        times the mean at typ, slow_cold and fast_hot, against 1.86 at typ before. band_step in CI on the
-       extraction: largest steps 1.053 and 1.098% at typ, 0.907 and 0.922% at slow_cold, 0.874 and 0.890% at
-       fast_hot (CI run of commit c0a5fd7, unshielded and shielded coil).
+       extraction: largest steps 0.781 and 0.716% at typ, 0.769 and 0.741% at slow_cold, 0.693 and 0.696% at
+       fast_hot (CI run of commit 5510880, unshielded and shielded coil).
    * - L2
      - serious
      - Tail DAC: one 0.6 um VSS trunk with its pin at the top, about 34 ohm to the lowest row, and a block of
        153 x 384 um with 32 dummy units. With resistance extracted tail_ratio reads 7.38% at fast_hot, code 0.
-     - Redrawn at 135 x 267 um with a metal5 VSS mesh and its pin at the middle, the sensed and reference
-       units at the centroid, dummies at the row ends only and the replica beside the follower. Compensation
-       1.0 pF with 15.8 kohm from VC to DB, with the loop broken at the amplifier's input gates.
-     - tail_ratio in ``signoff/tail_dac.toml`` (CI, extracted, capacitance): 0.53, -0.82 and 3.64% at code 0.
-       With resistance extracted, run once: 1.13, -0.27 and 4.29% at typ, slow_cold and fast_hot.
+     - Redrawn at 135 x 267 um (138 x 291 um with the base-step switches of H1) with a metal5 VSS mesh and
+       its pin at the middle, the sensed and reference units at the centroid, dummies at the row ends only and
+       the replica beside the follower. Compensation 1.0 pF with 15.8 kohm from VC to DB, with the loop broken
+       at the amplifier's input gates.
+     - tail_ratio in ``signoff/tail_dac.toml`` (CI run of commit 5510880, extracted, capacitance): 0.52 to
+       0.54, -0.82 and 3.16 to 3.84% at code 0 over the four base steps. With resistance extracted, run once:
+       1.09 to 1.13, -0.29 to -0.31 and 3.80 to 4.55% at typ, slow_cold and fast_hot.
        dac_loop_stability and bias_startup in CI.
    * - L3
      - serious
@@ -272,7 +274,8 @@ blocks ran extracted or as schematics.
        halved the band runs; the CI run of commit c0a5fd7 took 582 CPU-minutes and 6399 s. The trim deck had run
        at trtol 1, which ngspice sets in any circuit with an XSPICE instance unless xtrtol is given; with xtrtol
        20 the CI run of commit a0d7f4e took 395 CPU-minutes and 3475 s, and that of commit 06e1445 374 and
-       3415 s (design failures). Listed as pending.
+       3415 s. With the base steps of H1 the CI run of commit 5510880 took 537 and 4888 s (design failures).
+       Listed as pending.
    * - B1
      - serious
      - The start-up bench reported t90 = 106.6 ns as met at tt, 1.08 V, 85 C with the unshielded coil, where

@@ -155,9 +155,9 @@ CPU-minutes, the 30 minutes aimed at and CI's limit of 120 minutes. The CI run o
 CPU-minutes and 3415 s, and those of commits a0d7f4e and c0a5fd7 before it 395 and 582 CPU-minutes and 3475 and
 6399 s. On the same machine the startup bench at typ with the unshielded coil, alone, took 6.7 min on commit
 5510880 and 4.9 min on commit 06e1445, so at least that bench's rise comes with the commits between them, not
-the machine; among them is the base current that follows the band code, with which the final swing at band
-code 31 is 221 mV in place of 114 mV. Which change costs the time points was not run. The band runs are the largest share, and the CPU
-budget stands in `signoff/pending`.
+the machine; among them is the base current that follows the band code, with which the final swing at band code
+31 is 221 mV in place of 114 mV. Which change costs the time points was not run. The band runs are the largest
+share, and the CPU budget stands in `signoff/pending`.
 
 ## Layout
 

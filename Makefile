@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/rictanktrim.toml
 RUN_MINUTES := 60
 
-.PHONY: all netlists layout extracted rules cosim run test signoff crossings clean
+.PHONY: all netlists layout extracted rules cosim run test signoff crossings hold-sweep clean
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -79,6 +79,13 @@ crossings: all
 	@status=0; for config in crossings/crossings.toml crossings/startup.toml; do \
 	  signoff run $(if $(JOBS),-j $(JOBS)) $$config || status=1; \
 	done; exit $$status
+
+# the held tail code with both coils at band codes 3, 15 and 31 (VTUNE 0.6 V) at the three corners, 18 runs of
+# about an hour, run by hand and not in CI (record in doc/held_code.rst); each run takes two cores in its held part
+HOLD_BANDS := 3,15,31
+hold-sweep: all
+	signoff sim $(CONFIG) hold --corner typ,slow_cold,fast_hot --at pgs=0,1 --at band=$(HOLD_BANDS) \
+	  --at vtune=0.6 --at temp=27 --at vdd=1.2 -j $(or $(JOBS),4) --out build/signoff/hold_sweep
 
 clean:
 	rm -rf build

@@ -43,7 +43,7 @@ foreach s 0 1 2 3
     destroy all
     op
     let tail_ua = -i(vtail) * 1e6
-    let error_pct = 100 * (-i(vtail) / ((10 + $s + $c) * i(viref)) - 1)
+    let error_pct = 100 * (-i(vtail) / ((10 + $s + $c / 2) * i(viref)) - 1)
     echo tail_s{$s}_c{$c}_ua = $&tail_ua
     echo tail_error_pct = $&error_pct
   end

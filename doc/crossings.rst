@@ -66,7 +66,9 @@ Results
 The drawn blocks (vco_core, tail_dac, varactor and band_bank) are simulated on their extraction, which is
 capacitance only. The detector, comparator and CML buffer are simulated from the schematic. The loop-gain
 bench contains the whole tank side with the coil model, with the drawn blocks extracted and the rest from the
-schematic. unsh. is the unshielded coil (pgs 0) and PGS the patterned ground shield coil (pgs 1).
+schematic. unsh. is the unshielded coil (pgs 0) and PGS the patterned ground shield coil (pgs 1). The
+tail_ratio rows are for the tail DAC with its 10 uA code step, from ``signoff sim crossings/crossings.toml
+tail_unit`` at the five crossings; the other rows were not run again for it.
 
 .. list-table::
    :header-rows: 1
@@ -157,19 +159,19 @@ schematic. unsh. is the unshielded coil (pgs 0) and PGS the patterned ground shi
      - extracted
      - -5 to 5%
      - -0.82
-     - 3.16
-     - 3.84
-     - 0.02
-     - 1.18
+     - 2.12
+     - 2.81
+     - 0.01
+     - 1.06
      - met
    * - tail_ratio (tail_unit.tail_error_pct), code 31, largest of the four base steps
      - extracted
      - -5 to 5%
      - -0.82
-     - 0.94
-     - 1.62
+     - 0.97
+     - 1.65
      - -0.01
-     - 0.91
+     - 0.92
      - met
    * - varactor_tune (varactor_tune.tune_bottom_pct)
      - extracted

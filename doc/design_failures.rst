@@ -638,3 +638,28 @@ rose by 0.36% at typ, nearly all of it in the first 250 ns, and by 0.86% at slow
 end. Each step therefore reads low by the rise between its two reads: at most 0.053% at typ (codes 7 to 8)
 and 0.114% at slow_cold (codes 1 to 2). A deck that sweeps only after the rise has settled (about 250 ns
 more for each VTUNE run at typ, more at slow_cold) is not built, and the gap stands in the pending list.
+
+Stored tail code out of the window hot at low supply
+----------------------------------------------------
+The tester procedure stores the code that the sequencer chooses and drives it through TAIL_SET in the
+product, but the trim benches ran the search again at every corner, so no bench held a stored code while the
+supply and temperature moved. Bench hold (``bench/hold.py``, rows held_swing_hot and held_swing_cold) trims at
+27 C and 1.2 V and then holds the code at 85 C and 1.08 V and at -20 C and 1.32 V, on the shielded coil at
+band code 3 and VTUNE 0.6 V (2.66 GHz). With the tail DAC's 20 uA code step (signoff sim at typ, extraction)
+the sequencer chose code 0 at 371.1 mV, and the held code read 351.5 mV hot at low supply, under the 360 mV
+limit, and 383.8 mV cold at high supply.
+
+At the lowest codes one step was a tenth of the tail current (10 base units and a 1-unit LSB), and moved the
+swing by more than 10% (code 0 read 371.1 mV, and code 1 was above the trip). The search leaves the swing anywhere from one step under the trip (about 411 mV) up to
+it, so a chip could trim as low as 371 mV, and a held code then loses about 5% hot at 1.08 V. The code step is
+now half a unit (10 uA): the bits are 0.5, 1, 2, 4 and 8 units, bit 0 a 2-finger device at a row end of the
+array in place of a dummy, and the array 4 by 8 units. The base current and its band steps are unchanged,
+and code 31 adds 15.5 units, about twice the most that a trim run has used. At the same point the sequencer
+then chose code 1 at 392.8 mV, held at 372.0 mV hot and 406.9 mV cold at typ, 368.1 and 403.9 mV at
+slow_cold (trimmed at 388.8 mV) and 378.7 and 411.0 mV at fast_hot (397.7 mV) (signoff sim, extraction).
+
+A first form of the bench held the code in further transients of the trim deck, with ``option temp`` and the
+supply source changed between them. After the first transient the sequencer's d_cosim instance warned
+"mismatched XSPICE/co-simulator input counts: 10/0" and its outputs stayed low, with or without a reset
+between the runs, so TAIL_SET never reached the DAC. Each condition is now a fresh ngspice run, and the bench
+fails when the TAIL pins of a held run do not read the stored code.

@@ -6,7 +6,7 @@ through it and reported only faults they could show. A second review of the plan
 first transistor runs added N1 to N3. A review of the first landing, made from its netlists, benches and
 logs and a rerun of its CI on a clean clone, added V1 to V7. A review of the drawn blocks and of CI's CPU time,
 made by reading the layout scripts, querying the GDS and ngspice's own counters, added L1 to L4, C1 and B1.
-The start-up runs at every crossing added H1. Each figure names its configuration
+The start-up runs at every crossing added H1, and a stored tail code held over supply and temperature T1. Each figure names its configuration
 (``signoff/rictanktrim.toml`` unless another is named), bench and corner, and says whether the four drawn
 blocks ran extracted or as schematics.
 
@@ -290,3 +290,9 @@ blocks ran extracted or as schematics.
        1.024.
      - Base of 10 to 13 units, stepped by BAND[4:3].
      - ``crossings/startup.toml`` at every crossing; loopgain rows at band codes 7, 15, 23 and 31.
+   * - T1
+     - moderate
+     - Shielded coil, band code 3, VTUNE 0.6 V, typ, extracted (bench hold): trimmed at 27 C, 1.2 V to 371.1
+       mV, the stored code reads 351.5 mV at 85 C, 1.08 V.
+     - Tail code step halved to 10 uA.
+     - Rows held_swing_hot and held_swing_cold; ``make hold-sweep``.

@@ -44,9 +44,9 @@ three corners). The figures are for the present layouts, except where a row says
      - 29.7, 11.5
    * - tail_dac, tail_ratio at codes 0 and 31 over the four base steps, with resistance
      - -5 to 5%
-     - 1.09 to 1.13, 0.97 to 1.01
-     - -0.29 to -0.31, -0.34 to -0.38
-     - 3.80 to 4.55, 2.04 to 2.13
+     - 0.93 to 1.02, 0.96 to 1.01
+     - -0.35 to -0.46, -0.32 to -0.38
+     - 2.88 to 3.34, 2.06 to 2.14
    * - band_bank, band_bank_q, with resistance (the bank with its slices ordered from the MSB, run once)
      - at least 40
      - 31.2 (unmet)
@@ -55,7 +55,8 @@ three corners). The figures are for the present layouts, except where a row says
 
 Before the via arrays of this revision, core_gm with resistance was 1.671, 1.879 and 1.516 mS, the varactor's
 Q at typ 28.0 and 11.0, and the old tail DAC's tail_ratio 4.69, 3.54 and 7.38% at code 0 (7.38% unmet); the
-tail DAC before its base steps read 1.13, -0.27 and 4.29% at code 0. The
+tail DAC before its base steps read 1.13, -0.27 and 4.29% at code 0, and with a 20 uA code step 1.09 to 1.13,
+-0.29 to -0.31 and 3.80 to 4.55% at code 0. The
 band bank's redraw with a bias network in every slice read 58.2, 46.1 and 63.3 with resistance, but was not
 adopted (design failures). The bank before its slices were reordered read 33.0, 27.7 and 36.1.
 

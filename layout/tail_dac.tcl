@@ -11,7 +11,7 @@ set wide_nets {TAIL VSS VDD BUS DB IREF}
 set ports {TAIL IBN IREF VBN EN B0 B1 B2 B3 B4 BAND3 BAND4 VDD VSS}
 
 # every array row gets this channel height, so that the rows keep one pitch
-set array_channel 10.7
+set array_channel 12.3
 
 cellname rename (UNNAMED) tail_dac
 load tail_dac
@@ -169,11 +169,12 @@ proc mim {name size nets x y} {
 # common-centroid unit array, as groups with drain, gate and unit count
 set groups [list \
     [list base TAIL GB $base_units] {step4 TAIL GS4 2} \
-    {bit4 TAIL G4 16} {bit3 TAIL G3 8} {bit2 TAIL G2 4} {bit1 TAIL G1 2}]
+    {bit4 TAIL G4 8} {bit3 TAIL G3 4} {bit2 TAIL G2 2}]
 set columns 8
-set array_rows 6
+set array_rows 4
 
-# the four single units take the middle four slots, the sensed and reference units on one diagonal
+# the four single units take the middle four slots, the sensed and reference units on one diagonal;
+# bit 1 is the code's single unit, and bit 0, half a unit, takes a row-end dummy's place
 set centre_x [expr {($columns - 1) / 2.0}]
 set centre_y [expr {($array_rows - 1) / 2.0}]
 set left [expr {$columns / 2 - 1}]
@@ -181,7 +182,7 @@ set low [expr {$array_rows / 2 - 1}]
 set slot($left,$low) {DB BUS VSS}
 set slot([expr {$left + 1}],[expr {$low + 1}]) {IREF IREF VSS}
 set slot([expr {$left + 1}],$low) {D1 IREF VSS}
-set slot($left,[expr {$low + 1}]) {TAIL G0 VSS}
+set slot($left,[expr {$low + 1}]) {TAIL G1 VSS}
 
 # the other slots in pairs mirrored through the centre, nearest first
 set pairs {}
@@ -228,7 +229,7 @@ foreach nets {{TAIL GS3 VSS} {OT IREF VSS}} {i j} [lrange $free 0 3] {
 set rows {}
 set row {}
 for {set bit 0} {$bit < 5} {incr bit} {
-    set fingers [expr {2 ** ($bit + 1)}]
+    set fingers [expr {2 ** $bit}]
     set first [expr {35 + 5 * $bit}]
     lappend row [list M$first nmos [list 1 0.13 $fingers] [list BUS B$bit H$bit]]
     lappend row [list M[expr {$first + 1}] nmos [list 1 0.13 $fingers] [list H$bit EN G$bit]]
@@ -295,10 +296,12 @@ lappend row [list M11 pmos $unit {X1 N1 VDD}]
 lappend row [list M13 pmos $unit {X2 N1 VDD}]
 lappend rows [list p $row]
 
-# two-finger dummies at the row ends only; M62 in the schematic stands for them
+# two-finger dummies at the row ends only, M62 in the schematic; bit 0 (M39, half a unit) takes the
+# left end of the second row
 set end_dummy {5 2 2}
 for {set j 0} {$j < $array_rows} {incr j} {
     set row [list [list dummy_[expr {$j + 1}]_0 nmos $end_dummy {VSS VSS VSS}]]
+    if {$j == 1} {set row [list [list M39 nmos $end_dummy {TAIL G0 VSS}]]}
     for {set i 0} {$i < $columns} {incr i} {
         lappend row [list unit_[expr {$j + 1}]_[expr {$i + 1}] nmos $unit $slot($i,$j)]
     }

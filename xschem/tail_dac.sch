@@ -39,11 +39,11 @@ T {follower bias,
 80 uA} 1200 515 0 0 0.2 0.2 {}
 T {10 units, code 0
 under 440 mV at 2.6 GHz} 1500 515 0 0 0.2 0.2 {}
-T {1 unit} 2000 515 0 0 0.2 0.2 {}
-T {2 units} 2480 515 0 0 0.2 0.2 {}
-T {4 units} 2960 515 0 0 0.2 0.2 {}
-T {8 units} 3440 515 0 0 0.2 0.2 {}
-T {16 units} 3920 515 0 0 0.2 0.2 {}
+T {1/2 unit, 10 uA LSB} 2000 515 0 0 0.2 0.2 {}
+T {1 unit} 2480 515 0 0 0.2 0.2 {}
+T {2 units} 2960 515 0 0 0.2 0.2 {}
+T {4 units} 3440 515 0 0 0.2 0.2 {}
+T {8 units} 3920 515 0 0 0.2 0.2 {}
 T {holds d1 at iref,
 long for dibl} -1250 230 0 0 0.2 0.2 {}
 T {sets the copy
@@ -86,8 +86,8 @@ T {gate switch} 3780 -60 0 0 0.2 0.2 {}
 T {gate switch} 3780 130 0 0 0.2 0.2 {}
 T {gate pull-down} 3660 310 0 0 0.2 0.2 {}
 T {gate pull-down} 4030 310 0 0 0.2 0.2 {}
-T {array dummies, 2 fingers
-at each row end} 350 815 0 0 0.2 0.2 {}
+T {array dummies, 2 fingers at
+the row ends, bit 0 in one} 350 815 0 0 0.2 0.2 {}
 T {minimum inverters for EN, the bits and the band bits} -1700 580 0 0 0.2 0.2 {}
 T {start-up: pulls VC up
 while DB sits at VDD
@@ -508,41 +508,41 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1520 420 0 0 {name=M34 w=200u l=2u ng=40 m=1 mode
 C {devices/lab_pin.sym} 2900 0 0 0 {name=l62 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 2950 -40 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2940 50 0 0 {name=l64 sig_type=std_logic lab=H2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 0 0 0 {name=M35 w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 0 0 0 {name=M35 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2900 100 0 0 {name=l65 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 2950 60 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2940 230 0 1 {name=l67 sig_type=std_logic lab=G2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 100 0 0 {name=M36 w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 100 0 0 {name=M36 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2860 240 0 1 {name=l68 sig_type=std_logic lab=B2B}
 C {devices/lab_pin.sym} 2820 300 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 240 0 1 {name=M37 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 240 0 0 {name=l70 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 3060 300 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 240 0 0 {name=M38 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 420 0 0 {name=M39 w=20u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 420 0 0 {name=M39 w=10u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3380 0 0 0 {name=l72 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 3430 -40 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3420 50 0 0 {name=l74 sig_type=std_logic lab=H3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 0 0 0 {name=M40 w=4u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 0 0 0 {name=M40 w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3380 100 0 0 {name=l75 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 3430 60 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3420 230 0 1 {name=l77 sig_type=std_logic lab=G3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 100 0 0 {name=M41 w=4u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 100 0 0 {name=M41 w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3340 240 0 1 {name=l78 sig_type=std_logic lab=B3B}
 C {devices/lab_pin.sym} 3300 300 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2360 240 0 1 {name=M42 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3500 240 0 0 {name=l80 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 3540 300 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 240 0 0 {name=M43 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 420 0 0 {name=M44 w=40u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 420 0 0 {name=M44 w=20u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3860 0 0 0 {name=l82 sig_type=std_logic lab=B4}
 C {devices/lab_pin.sym} 3910 -40 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3900 50 0 0 {name=l84 sig_type=std_logic lab=H4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 0 0 0 {name=M45 w=8u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 0 0 0 {name=M45 w=4u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3860 100 0 0 {name=l85 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 3910 60 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3900 230 0 1 {name=l87 sig_type=std_logic lab=G4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 100 0 0 {name=M46 w=8u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 100 0 0 {name=M46 w=4u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3820 240 0 1 {name=l88 sig_type=std_logic lab=B4B}
 C {devices/lab_pin.sym} 3780 300 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2840 240 0 1 {name=M47 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -551,34 +551,34 @@ C {devices/lab_pin.sym} 4020 300 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3040 240 0 0 {name=M48 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1700 620 0 0 {name=l92 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1700 880 0 0 {name=l93 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 420 0 0 {name=M49 w=80u l=2u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=M50 w=16u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 420 0 0 {name=M49 w=40u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=M50 w=8u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1660 750 0 0 {name=l94 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} -1600 750 0 1 {name=l95 sig_type=std_logic lab=ENB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 100 0 0 {name=M51 w=16u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 100 0 0 {name=M51 w=8u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3320 240 0 1 {name=M52 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1440 750 0 0 {name=l96 sig_type=std_logic lab=B0}
 C {devices/lab_pin.sym} -1380 750 0 1 {name=l97 sig_type=std_logic lab=B0B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3520 240 0 0 {name=M53 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3440 420 0 0 {name=M54 w=160u l=2u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3440 420 0 0 {name=M54 w=80u l=2u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1220 750 0 0 {name=l98 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} -1160 750 0 1 {name=l99 sig_type=std_logic lab=B1B}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3880 0 0 0 {name=M55 w=32u l=0.13u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3880 100 0 0 {name=M56 w=32u l=0.13u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3880 0 0 0 {name=M55 w=16u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3880 100 0 0 {name=M56 w=16u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1000 750 0 0 {name=l100 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} -940 750 0 1 {name=l101 sig_type=std_logic lab=B2B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 240 0 1 {name=M57 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 240 0 0 {name=M58 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 750 0 0 {name=l102 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} -720 750 0 1 {name=l103 sig_type=std_logic lab=B3B}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3920 420 0 0 {name=M59 w=320u l=2u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3920 420 0 0 {name=M59 w=160u l=2u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1440 420 0 0 {name=M60 w=20u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -560 750 0 0 {name=l104 sig_type=std_logic lab=B4}
 C {devices/lab_pin.sym} -500 750 0 1 {name=l105 sig_type=std_logic lab=B4B}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -620 0 0 {name=M61 w=8u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -620 0 0 {name=l106 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 270 -660 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=M62 w=120u l=2u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=M62 w=70u l=2u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 800 0 0 {name=l108 sig_type=std_logic lab=VSS}
 T {1 unit with BAND3} 4400 515 0 0 0.2 0.2 {}
 T {gate switch} 4260 -60 0 0 0.2 0.2 {}

@@ -7,7 +7,9 @@ trimmed on chip to 400 mV peak differential: a successive-approximation sequence
 a replica-referenced peak detector and a StrongARM comparator say that the swing has reached the threshold.
 The tail's base current follows the two upper band bits, from 10 units of the reference current in the top
 eight band codes to 13 units in the bottom eight, where the tank loss is highest, so that the oscillator starts
-at tail code 0 in every band.
+at tail code 0 in every band. Each step of the tail code adds half a unit (10 uA), 5% of the smallest base
+current, so that the trim lands close enough to the threshold for a stored code to hold over supply and
+temperature.
 
 The trim is ratiometric. The detector followers are AC-coupled to the tank and biased from a tap of VREF, and
 the replica follower that faces them sits on a higher tap of the same divider and runs at three times the
@@ -51,7 +53,7 @@ rectification drop over temperature, so the threshold is set by VREF and one res
 
 ## Tester procedure
 
-1. Power up with RST_N low, EN high, VREF at 0.80 V, IREF at 20 uA and CLK at 40 MHz.
+1. Power up at 1.20 V and 27 C with RST_N low, EN high, VREF at 0.80 V, IREF at 20 uA and CLK at 40 MHz.
 2. Measure the frequency at VTUNE 0.6 V and set BAND to the code nearest the channel.
 3. Release RST_N, then raise START. DONE rises 27 clocks after START is sampled, and TAIL[4:0] then holds the
    trimmed code. Store it with the band code.
@@ -127,8 +129,9 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 | `make` | netlists from the xschem schematics, GDS of the drawn blocks from their Magic scripts, their extraction with the fingers joined, and the sequencer compiled for ngspice's d_cosim |
 | `make rules` | the project's own LU.b and wide-line spacing measure on every GDS |
 | `make crossings` | block benches at the crossings of the ranges and the start-up at every crossing, outside CI (record in `doc/crossings.rst`) |
+| `make hold-sweep` | the held tail code with both coils at band codes 3, 15 and 31 at the three corners, outside CI (record in `doc/held_code.rst`) |
 | `make run` | the whole-circuit trim at typical with the shielded coil, on the extraction, 41.7 min in the CI run of commit 5510880 beside nine other runs; prints the chosen code, swing and power |
-| `make test` | the project's own tests: coil model, directed sequencer testbench, rule measure, finger joining, bank code bench and bus-loop phase margin |
+| `make test` | the project's own tests: coil model, directed sequencer testbench, rule measure, finger joining, bank code bench, bus-loop phase margin and the held-code decks |
 | `bash .ci/run` | build, tests, `signoff run` on every configuration in `signoff/`, and the pending list |
 
 Tools used from the machine: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, the IHP
@@ -169,7 +172,7 @@ layers out, and `layout/resistor_layers.py` adds them to the GDS.
 | Block | Size | Arrangement |
 |---|---|---|
 | vco_core | 106 x 46 um | each pair device as two 5-finger units in A B B A order with dummies, halves mirrored, VBN replica below |
-| tail_dac | 138 x 291 um | 6 x 8 array of 20 um / 2 um units (base, band steps and bits) with the sensed and reference units at its centre and dummies at the row ends, a Metal5 VSS mesh with its pin at the middle, switch and amplifier rows and the 1.0 pF Miller MIM |
+| tail_dac | 137 x 260 um | 4 x 8 array of 20 um / 2 um units (base, band steps and bits 1 to 4) with the sensed and reference units and bit 1 at its centre, two-finger dummies at the row ends and bit 0, half a unit, in place of one of them, a Metal5 VSS mesh with its pin at the middle, switch and amplifier rows and the 1.0 pF Miller MIM |
 | varactor | 69 x 45 um | twelve single-finger PMOS a side, each gate in its own n-well tap ring |
 | band_bank | 183 x 42 um | 31 slices in one array, sixteen of bit 4 farthest from the bit drivers and bit 0 beside them, each bit's switch-node tracks starting at its first slice, unit MIMs of 3.37 um a side for bit 0 down to 3.16 um for bits 3 and 4 |
 
@@ -201,4 +204,4 @@ beside wide lines on Metal1 to Metal5 and TopMetal2.
 | bench | ngspice decks of the rows and of the blocks |
 | model | the Python model, so far the coil and tank Q |
 | signoff | the sign-off configuration, its locked limits and the pending list |
-| doc | design review, design failures, the crossings and extraction records, layout pictures |
+| doc | design review, design failures, the crossings, held-code and extraction records, layout pictures |

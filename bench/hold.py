@@ -20,6 +20,11 @@ HOT = (85, 1.08)
 COLD = (-20, 1.32)
 TRIM_NS = 800
 HELD_NS = 300
+# a held run whose swing still moves by more than SETTLED_PCT between its last two 20 ns windows is run again
+# for HELD_LONG_NS, and fails if it has not settled then: with the unshielded coil at -20 C and 1.32 V the swing
+# still fell by 1.4 to 3.0% in 20 ns at 300 ns (design failures)
+SETTLED_PCT = 0.25
+HELD_LONG_NS = 2000
 # a swing below this is a core that does not oscillate, not a figure
 LEAST_SWING_MV = 100
 
@@ -33,7 +38,7 @@ def conditions(header, temp, vdd):
     return text
 
 
-def deck(header, netlist, macro, band, vtune, held_code=None):
+def deck(header, netlist, macro, band, vtune, held_code=None, held_ns=HELD_NS):
     """Trim run (held_code None): EN at 10 ns, reset released at 20 ns, START at 22 ns and a 40 MHz clock, as
     in the trim deck. Held run: the code on TAIL_SET, TAIL_SEL high at 5 ns, EN at 10 ns, the sequencer in reset
     and no clock."""
@@ -49,7 +54,7 @@ def deck(header, netlist, macro, band, vtune, held_code=None):
 vstart start_drive 0 0
 vclk clk_drive 0 0
 vsel sel_drive 0 pwl(0 0 5n 0 {5n + edge} {vdd})"""
-        stop, start = HELD_NS, HELD_NS - 20
+        stop, start = held_ns, held_ns - 20
     else:
         sequencer = """vrst rst_drive 0 pwl(0 0 20n 0 {20n + edge} {vdd})
 vstart start_drive 0 pwl(0 0 22n 0 {22n + edge} {vdd})
@@ -175,6 +180,13 @@ def main():
         (work / f"{name}_header.spice").write_text(conditions(header, temp, vdd))
         runs[name] = start(work, name, deck(work / f"{name}_header.spice", netlist, macro, band, vtune, code))
     held = {name: figures(work, name, process) for name, process in runs.items()}
+    moving = [name for name, values in held.items() if abs(values["drift_pct"]) > SETTLED_PCT]
+    longer = {name: start(work, f"{name}_long", deck(work / f"{name}_header.spice", netlist, macro, band, vtune, code,
+                                                     HELD_LONG_NS)) for name in moving}
+    for name, process in longer.items():
+        held[name] = figures(work, f"{name}_long", process)
+        if abs(held[name]["drift_pct"]) > SETTLED_PCT:
+            sys.exit(f"the {name} run's swing still moves by {held[name]['drift_pct']:.3f}% in 20 ns after {HELD_LONG_NS} ns")
 
     print(f"trim_code = {code}")
     print(f"trim_swing_mv = {trim['swing_mv']:.2f}")
@@ -184,6 +196,7 @@ def main():
             sys.exit(f"the {name} run's TAIL pins read code {int(values['code'])}, not the stored {code}")
         print(f"{name}_swing_mv = {values['swing_mv']:.2f}")
         print(f"{name}_drift_pct = {values['drift_pct']:.3f}")
+        print(f"{name}_held_ns = {HELD_LONG_NS if name in longer else HELD_NS}")
         print(f"{name}_f_ghz = {values['f_ghz']:.4f}")
 
 

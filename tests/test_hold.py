@@ -43,3 +43,11 @@ def test_trim_deck_clocks_the_sequencer_with_tail_sel_low(monkeypatch):
     text = deck("h.spice", "n.spice", "m.spice", 3, 0.6)
     assert "vsel sel_drive 0 0" in text and "pulse(0 {vdd}" in text
     assert "tran 10p 800n" in text
+
+
+def test_longer_held_deck_reads_its_own_last_window(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    text = deck("h.spice", "n.spice", "m.spice", 15, 0.6, held_code=11, held_ns=2000)
+    assert "tran 10p 2000n" in text
+    assert "meas tran peak max diff from=1980n to=2000n" in text
+    assert "meas tran early_peak max diff from=1960n to=1980n" in text

@@ -81,7 +81,8 @@ crossings: all
 	done; exit $$status
 
 # the held tail code with both coils at band codes 3, 15 and 31 (VTUNE 0.6 V) at the three corners, 18 runs of
-# about an hour, run by hand and not in CI (record in doc/held_code.rst); each run takes two cores in its held part
+# about 40 minutes (CI run of commit 466acc2) and more where a held run is run again for 2000 ns, run by hand
+# and not in CI (record in doc/held_code.rst); each run takes two cores in its held part
 HOLD_BANDS := 3,15,31
 hold-sweep: all
 	signoff sim $(CONFIG) hold --corner typ,slow_cold,fast_hot --at pgs=0,1 --at band=$(HOLD_BANDS) \

@@ -30,8 +30,8 @@ rband4 band4_drive band4 200
 
 * enable at 10 ns, reset release at 20 ns, START at 22 ns, 40 MHz clock with rising edges at 5 + 25k ns.
 * START is sampled at 30 ns and the sequencer sets code 16 at 80 ns; its first decision, 112.5 ns later, is
-* taken above the threshold at every corner (the trimmed codes are 12 or less, and code 16 carries at least 10%
-* more tail current than code 12), so it does not wait for the code-0 start-up to finish. DONE rises at 705 ns.
+* taken above the threshold at every corner (the trimmed codes are 13 or less, and code 16 carries at least 7%
+* more tail current than code 13), so it does not wait for the code-0 start-up to finish. DONE rises at 705 ns.
 ven en_drive 0 pwl(0 0 10n 0 {10n + edge} {vdd})
 vrst rst_drive 0 pwl(0 0 20n 0 {20n + edge} {vdd})
 vstart start_drive 0 pwl(0 0 22n 0 {22n + edge} {vdd})

@@ -641,25 +641,35 @@ more for each VTUNE run at typ, more at slow_cold) is not built, and the gap sta
 
 Stored tail code out of the window hot at low supply
 ----------------------------------------------------
-The tester procedure stores the code that the sequencer chooses and drives it through TAIL_SET in the
-product, but the trim benches ran the search again at every corner, so no bench held a stored code while the
-supply and temperature moved. Bench hold (``bench/hold.py``, rows held_swing_hot and held_swing_cold) trims at
-27 C and 1.2 V and then holds the code at 85 C and 1.08 V and at -20 C and 1.32 V, on the shielded coil at
-band code 3 and VTUNE 0.6 V (2.66 GHz). With the tail DAC's 20 uA code step (signoff sim at typ, extraction)
-the sequencer chose code 0 at 371.1 mV, and the held code read 351.5 mV hot at low supply, under the 360 mV
-limit, and 383.8 mV cold at high supply.
+The tester procedure stores the code that the sequencer chooses and drives it through TAIL_SET in the product,
+but the trim benches ran the search again at every corner, so no bench held a stored code while the supply and
+temperature moved. Bench hold (``bench/hold.py``, rows held_swing_hot and held_swing_cold) trims at 27 C and
+1.2 V and then holds the code at 85 C and 1.08 V and at -20 C and 1.32 V, on the shielded coil at band code 3
+and VTUNE 0.6 V (2.66 GHz). With the tail DAC's 20 uA code step (signoff sim at typ, extraction) the sequencer
+chose code 0 at 371.1 mV, and the held code read 351.5 mV hot at low supply, under the 360 mV limit, and 383.8
+mV cold at high supply.
 
 At the lowest codes one step was a tenth of the tail current (10 base units and a 1-unit LSB), and moved the
-swing by more than 10% (code 0 read 371.1 mV, and code 1 was above the trip). The search leaves the swing anywhere from one step under the trip (about 411 mV) up to
-it, so a chip could trim as low as 371 mV, and a held code then loses about 5% hot at 1.08 V. The code step is
-now half a unit (10 uA): the bits are 0.5, 1, 2, 4 and 8 units, bit 0 a 2-finger device at a row end of the
-array in place of a dummy, and the array 4 by 8 units. The base current and its band steps are unchanged,
-and code 31 adds 15.5 units, about twice the most that a trim run has used. At the same point the sequencer
-then chose code 1 at 392.8 mV, held at 372.0 mV hot and 406.9 mV cold at typ, 368.1 and 403.9 mV at
-slow_cold (trimmed at 388.8 mV) and 378.7 and 411.0 mV at fast_hot (397.7 mV) (signoff sim, extraction).
+swing by more than 10% (code 0 read 371.1 mV, and code 1 was above the trip). The search leaves the swing
+anywhere from one step under the trip (about 411 mV) up to it, so a chip could trim as low as 371 mV, and a
+held code then loses about 5% hot at 1.08 V. The code step is now half a unit (10 uA): the bits are 0.5, 1, 2,
+4 and 8 units, bit 0 a 2-finger device at a row end of the array in place of a dummy, and the array 4 by 8
+units. The base current and its band steps are unchanged, and code 31 adds 15.5 units, more than twice the 6.5
+units of code 13, the highest that a trim run in CI chose. At the same point the sequencer then chose code 1
+at 392.8 mV, held at 372.0 mV hot and 406.9 mV cold at typ, 368.1 and 403.9 mV at slow_cold (trimmed at 388.8
+mV) and 378.7 and 411.0 mV at fast_hot (397.7 mV) (signoff sim, extraction, and the same in the CI run of commit
+466acc2).
 
 A first form of the bench held the code in further transients of the trim deck, with ``option temp`` and the
 supply source changed between them. After the first transient the sequencer's d_cosim instance warned
 "mismatched XSPICE/co-simulator input counts: 10/0" and its outputs stayed low, with or without a reset
 between the runs, so TAIL_SET never reached the DAC. Each condition is now a fresh ngspice run, and the bench
 fails when the TAIL pins of a held run do not read the stored code.
+
+Over the band at typ (held-code record) the held runs at -20 C and 1.32 V with the unshielded coil were still
+falling at 300 ns, by 1.4 to 3.0% in 20 ns, and read up to 478.8 mV; so were those with the shielded coil at
+band codes 15 and 31, by 0.5 and 0.9%. Copies of those five decks run for 1000 ns settled at 406.2 to 425.3
+mV, within 0.03% in 20 ns at the end; the unshielded ones at band codes 15 and 31 fell from 521.4 and 562.8 mV
+at 200 ns to 425.3 and 420.8 mV. What sets the slow fall, a time constant of about 100 ns, was not run down.
+The bench now runs a held run again for 2000 ns when its swing moves by more than 0.25% in its last 20 ns, and
+fails if it still does.

@@ -274,7 +274,8 @@ blocks ran extracted or as schematics.
        halved the band runs; the CI run of commit c0a5fd7 took 582 CPU-minutes and 6399 s. The trim deck had run
        at trtol 1, which ngspice sets in any circuit with an XSPICE instance unless xtrtol is given; with xtrtol
        20 the CI run of commit a0d7f4e took 395 CPU-minutes and 3475 s, and that of commit 06e1445 374 and
-       3415 s. With the base steps of H1 the CI run of commit 5510880 took 537 and 4888 s (design failures).
+       3415 s. With the base steps of H1 the CI run of commit 5510880 took 537 and 4888 s (design failures),
+       and with the hold bench of T1 that of commit 466acc2 542 and 5288 s.
        Listed as pending.
    * - B1
      - serious
@@ -292,7 +293,7 @@ blocks ran extracted or as schematics.
      - ``crossings/startup.toml`` at every crossing; loopgain rows at band codes 7, 15, 23 and 31.
    * - T1
      - moderate
-     - Shielded coil, band code 3, VTUNE 0.6 V, typ, extracted (bench hold): trimmed at 27 C, 1.2 V to 371.1
-       mV, the stored code reads 351.5 mV at 85 C, 1.08 V.
-     - Tail code step halved to 10 uA.
-     - Rows held_swing_hot and held_swing_cold; ``make hold-sweep``.
+     - Shielded coil, band 3, VTUNE 0.6 V, typ, extracted: trimmed to 371.1 mV at 27 C, 1.2 V, the stored
+       code reads 351.5 mV at 85 C, 1.08 V.
+     - Code step halved to 10 uA.
+     - Rows held_swing_hot, held_swing_cold; ``make hold-sweep``.

@@ -65,50 +65,56 @@ rectification drop over temperature, so the threshold is set by VREF and one res
 Every row of `signoff/rictanktrim.toml` runs on the extraction of the drawn blocks (core, tail DAC, varactor
 and band bank, capacitance only, with the fingers of each transistor joined), with the detector, comparator
 and buffer from their schematics and 30 fF a side of wiring between the blocks. The figures below come from
-the CI run of commit 5510880 on a clean clone with an empty HOME. The drawn blocks' own rows run on the same
+the CI run of commit 466acc2 on a clean clone with an empty HOME. The drawn blocks' own rows run on the same
 extraction in their analog configurations. unsh. is the unshielded coil (pgs 0), PGS the patterned ground
 shield coil (pgs 1). The trim runs set the band at 2.30 GHz on the unshielded coil and 2.60 GHz on the shielded
-one, and print the frequency they ran at: 2.2997, 2.2990 and 2.2989 GHz unshielded and 2.5997, 2.5984 and 2.5981
-GHz shielded at typ, slow_cold and fast_hot. The decision runs use the trim runs' shielded band points.
+one, and print the frequency they ran at: 2.3037, 2.3033 and 2.3026 GHz unshielded and 2.6021, 2.6011 and 2.6010
+GHz shielded at typ, slow_cold and fast_hot. The decision runs use the trim runs' shielded band points. The held
+rows trim at 27 C and 1.2 V with the shielded coil at band code 3 and VTUNE 0.6 V (2.666, 2.651 and 2.683 GHz
+at the three corners' transistors, resistors and capacitors) and hold the chosen code through TAIL_SET.
 
 | Row | Limit | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | tank Q at 2.44 GHz (model) | reported | 6.95 unsh., 9.38 PGS | | | `python3 -m model.tank` |
-| startup, 90% of final swing after EN, code 0, band 31, VTUNE 1.0 V | at most 200 ns | 63.1 unsh., 40.1 PGS | 90.3 unsh., 63.7 PGS | 45.7 unsh., 25.8 PGS | startup |
-| startup_loop_gain, code 0, VTUNE 1.0 V, lowest of band codes 7, 15, 23 and 31 | at least 1.1 | 1.304 unsh., 1.668 PGS | 1.431 unsh., 1.766 PGS | 1.233 unsh., 1.603 PGS | loopgain |
-| band_bottom, lowest frequency | at most 2.30 GHz | 2.226 unsh., 2.224 PGS | 2.182 unsh., 2.177 PGS | 2.272 unsh., 2.268 PGS | band |
-| band_top, highest frequency | at least 2.60 GHz | 2.763 unsh., 2.744 PGS | 2.724 unsh., 2.687 PGS | 2.775 unsh., 2.762 PGS | band |
-| band_step, largest adjacent step | at most 1.2% | 0.781 unsh., 0.716 PGS | 0.769 unsh., 0.741 PGS | 0.693 unsh., 0.696 PGS | band |
-| band_tuning, smallest tuning of a code | at least 2% | 2.992 unsh., 2.910 PGS | 2.781 unsh., 2.633 PGS | 3.124 unsh., 2.982 PGS | band |
-| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 396.6 mV unsh. (code 5), 1.61 mW; 390.3 mV PGS (code 1), 1.45 mW | 394.7 mV unsh. (code 5); 387.1 mV PGS (code 1) | 405.4 mV unsh. (code 6); 375.8 mV PGS (code 1) | trim |
-| dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 76.7, 72.1 | 86.0, 85.0 | 60.9, 58.0 | dac_loop |
-| bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 329.5 | 499.9 | 227.4 | bias_startup |
-| decision_settling, DET less REP at the decision after code 16 to 8, PGS | at most 0.5 mV | 2.05 (unmet) | 0.54 (unmet) | 1.61 (unmet) | decision |
+| startup, 90% of final swing after EN, code 0, band 31, VTUNE 1.0 V | at most 200 ns | 66.2 unsh., 40.1 PGS | 93.1 unsh., 67.8 PGS | 47.8 unsh., 25.8 PGS | startup |
+| startup_loop_gain, code 0, VTUNE 1.0 V, lowest of band codes 7, 15, 23 and 31 | at least 1.1 | 1.304 unsh., 1.668 PGS | 1.431 unsh., 1.766 PGS | 1.223 unsh., 1.590 PGS | loopgain |
+| band_bottom, lowest frequency | at most 2.30 GHz | 2.224 unsh., 2.223 PGS | 2.182 unsh., 2.180 PGS | 2.270 unsh., 2.269 PGS | band |
+| band_top, highest frequency | at least 2.60 GHz | 2.762 unsh., 2.758 PGS | 2.745 unsh., 2.725 PGS | 2.777 unsh., 2.770 PGS | band |
+| band_step, largest adjacent step | at most 1.2% | 0.791 unsh., 0.787 PGS | 0.822 unsh., 0.781 PGS | 0.697 unsh., 0.692 PGS | band |
+| band_tuning, smallest tuning of a code | at least 2% | 3.068 unsh., 2.992 PGS | 2.876 unsh., 2.798 PGS | 3.234 unsh., 3.128 PGS | band |
+| function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 408.2 mV unsh. (code 11), 1.63 mW; 392.1 mV PGS (code 2), 1.45 mW | 405.5 mV unsh. (code 11); 387.1 mV PGS (code 2) | 413.0 mV unsh. (code 13); 410.7 mV PGS (code 4) | trim |
+| held_swing_hot and held_swing_cold, code trimmed at 27 C and 1.2 V held at 85 C and 1.08 V and at -20 C and 1.32 V, PGS, band code 3 | 360 to 440 mV | code 1: 372.0, 406.9 | code 1: 368.1, 403.9 | code 1: 378.7, 411.0 | hold |
+| dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 76.9, 74.6 | 86.2, 85.9 | 61.1, 57.7 | dac_loop |
+| bias_startup, tail within 2% after the supply ramp | at most 1000 ns | 329.6 | 501.1 | 227.5 | bias_startup |
+| decision_settling, DET less REP at the decision after code 16 to 8, PGS | at most 0.5 mV | 0.71 (unmet) | 0.41 | 0.46 | decision |
 | agreement, trim_code, trim_swing | | not built yet | | | pending |
 | logic_bench, logic_reset, flow rows | | not built yet | | | pending |
 | phase noise (stretch) | at most -105 dBc/Hz | not built yet | | | |
 
-The start-up and the code-0 loop gain at every crossing of 1.08 and 1.32 V with -20 and 85 C on tt, ss and
-ff transistors are in the crossings record (`make crossings`, `doc/crossings.rst`). The bank's slices run from
-the MSB, farthest from the bit drivers, to the LSB beside them, with larger units for the lower bits, so its
-drawn weights are close to binary (design review L1). Its larger capacitance puts the band bottom at least
-1.3% under 2.30 GHz at every corner, and costs about 1.5% of the code-0 loop gain at band code 31. The band
-deck reads each step while the frequency still rises with the settling bias networks, up to 0.05% low at typ
-and 0.11% at slow_cold with the unshielded coil (band_step_settling in `signoff/pending`). Each unmet figure
-stands in `signoff/pending` with its reason.
+The held code with both coils at band codes 3, 15 and 31 at typ reads 366.7 to 425.3 mV, from runs of the hold
+bench and longer copies of five of its cold decks; the other ten runs of `make hold-sweep` (slow_cold and
+fast_hot away from band code 3 with the shielded coil, and with the unshielded coil) were not made
+(`doc/held_code.rst`). The start-up and the code-0 loop gain at every crossing of 1.08 and 1.32 V with -20 and
+85 C on tt, ss and ff transistors are in the crossings record (`make crossings`, `doc/crossings.rst`). The
+bank's slices run from the MSB, farthest from the bit drivers, to the LSB beside them, with larger units for
+the lower bits, so its drawn weights are close to binary (design review L1). Its larger capacitance puts the
+band bottom at least 1.3% under 2.30 GHz at every corner, and costs about 1.5% of the code-0 loop gain at band
+code 31. The band deck reads each step while the frequency still rises with the settling bias networks, up to
+0.05% low at typ and 0.11% at slow_cold with the unshielded coil (band_step_settling in `signoff/pending`).
+Each unmet figure stands in `signoff/pending` with its reason.
 
 Drawn blocks, extracted, in their analog configurations (same CI run):
 
 | Row | Limit | typ | slow_cold | fast_hot | Configuration |
 |---|---|---|---|---|---|
 | core_gm, negative conductance at 2.25 GHz and 0.2 mA | at least 1.46 mS | 1.704 | 1.913 | 1.547 | signoff/vco_core.toml |
-| tail_ratio, tail current against (10 + BAND3 + 2 BAND4 + code) x IREF, codes 0 and 31 in each base step | -5 to 5% | 0.52 to 0.54, 0.46 | -0.82, -0.82 | 3.16 to 3.84, 1.57 to 1.62 | signoff/tail_dac.toml |
+| tail_ratio, tail current against (10 + BAND3 + 2 BAND4 + code/2) x IREF, codes 0 and 31 in each base step | -5 to 5% | 0.49 to 0.50, 0.46 | -0.82, -0.82 | 2.37 to 2.81, 1.57 to 1.65 | signoff/tail_dac.toml |
 | varactor_tune, bottom code tuning, small-signal | at least 2% | 2.86 | 2.82 | 2.87 | signoff/varactor.toml |
 | band_bank_q, bank Q with every bit on at 2.3 GHz | at least 40 | 64.2 | 49.7 | 69.5 | signoff/band_bank.toml |
 
 With wire and via resistance extracted, which CI does not run, core_gm is 0.8% lower and the bank's Q is under
 40 (`doc/extracted.rst`). The planted faults: the base current source with 4 units in place of 10 takes
-tail_ratio to -60 to -12% over the codes and base steps (signoff/tail_dac.toml), and the core PMOS gate on its
+tail_ratio to -60 to -20% over the codes and base steps (signoff/tail_dac.toml), and the core PMOS gate on its
 own drain fails LVS (signoff/vco_core.toml).
 
 Trip amplitude of the detector and comparator over 20 fixed mismatch seeds (bench trip, shielded coil,
@@ -130,7 +136,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 | `make rules` | the project's own LU.b and wide-line spacing measure on every GDS |
 | `make crossings` | block benches at the crossings of the ranges and the start-up at every crossing, outside CI (record in `doc/crossings.rst`) |
 | `make hold-sweep` | the held tail code with both coils at band codes 3, 15 and 31 at the three corners, outside CI (record in `doc/held_code.rst`) |
-| `make run` | the whole-circuit trim at typical with the shielded coil, on the extraction, 41.7 min in the CI run of commit 5510880 beside nine other runs; prints the chosen code, swing and power |
+| `make run` | the whole-circuit trim at typical with the shielded coil, on the extraction, 32.6 min in the CI run of commit 466acc2 beside nine other runs; prints the chosen code, swing and power |
 | `make test` | the project's own tests: coil model, directed sequencer testbench, rule measure, finger joining, bank code bench, bus-loop phase margin and the held-code decks |
 | `bash .ci/run` | build, tests, `signoff run` on every configuration in `signoff/`, and the pending list |
 
@@ -138,29 +144,32 @@ Tools used from the machine: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLa
 SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`. The first build installs pytest and
 the klayout module into `build/venv`.
 
-| Bench | Deck | Runs | Wall time per run in the CI run of commit 5510880 | Wall time per run at typ, signoff sim |
+| Bench | Deck | Runs | Wall time per run in the CI run of commit 466acc2 | Wall time per run at typ, signoff sim |
 |---|---|---|---|---|
-| trim | bench/trim.spice | 6 (3 corners, 2 coils) | 34.0 to 42.0 min (42.0 at slow_cold with the shielded coil) | 22 and 26 min (commit a0d7f4e) |
-| band | bench/band.spice | 6 | 37.2 to 57.5 min | 29 and 39 min |
-| decision | bench/decision.spice | 3 (shielded coil) | 21.1 to 27.9 min | 21 min (earlier revision) |
-| startup | bench/startup.spice | 6 | 8.0 to 10.6 min | 6.7 min (unshielded coil, alone) |
-| dac_loop, loopgain, bias_startup | | 6, 24, 3 | under 1 min, bias_startup 4.8 min at slow_cold | |
+| trim | bench/trim.spice | 6 (3 corners, 2 coils) | 28.8 to 35.4 min (35.4 at fast_hot with the shielded coil) | 22 and 26 min (commit a0d7f4e) |
+| band | bench/band.spice | 6 | 33.2 to 43.5 min | 29 and 39 min |
+| hold | bench/hold.py | 3 (shielded coil), each a trim run and then two held runs side by side | 40.6 to 42.6 min | |
+| decision | bench/decision.spice | 3 (shielded coil) | 24.5 to 28.9 min | 21 min (earlier revision) |
+| startup | bench/startup.spice | 6 | 9.8 to 12.1 min | 6.7 min (unshielded coil, alone) |
+| dac_loop, loopgain, bias_startup | | 6, 24, 3 | under 1 min, bias_startup 4.4 min at slow_cold | |
 
-The wall times are read from the run folders' file times. CI runs the models configuration with ten simulations
-on the 8 cores and the four block configurations beside it, so a run's wall time is up to about 1.7 times its
-CPU time. The last column comes from `signoff sim` of each bench at typ, both coils (unshielded first), with
-three to eight other single-threaded runs on the 8 cores unless it says alone; the trim figures are from the
-deck of commit a0d7f4e (the band points before 06e1445) and the decision figure from an earlier revision of its
-deck. The CI run of commit 5510880 on a clean clone with an empty HOME took 537 CPU-minutes (`time` on .ci/run:
-user 536m53s, real 81m27s, 4888 s by the script's own clock) on an 8-core Intel(R) Xeon(R) Processor @ 2.00GHz,
-with one or two single-threaded runs outside CI beside it for most of its time, against a budget of 300
-CPU-minutes, the 30 minutes aimed at and CI's limit of 120 minutes. The CI run of commit 06e1445 took 374
-CPU-minutes and 3415 s, and those of commits a0d7f4e and c0a5fd7 before it 395 and 582 CPU-minutes and 3475 and
-6399 s. On the same machine the startup bench at typ with the unshielded coil, alone, took 6.7 min on commit
-5510880 and 4.9 min on commit 06e1445, so at least that bench's rise comes with the commits between them, not
-the machine; among them is the base current that follows the band code, with which the final swing at band code
-31 is 221 mV in place of 114 mV. Which change costs the time points was not run. The band runs are the largest
-share, and the CPU budget stands in `signoff/pending`.
+The wall times are read from the run folders' file times. CI runs the models configuration with ten
+simulations on the 8 cores and the four block configurations beside it, so a run's wall time is up to about
+1.7 times its CPU time. The last column comes from `signoff sim` of each bench at typ, both coils (unshielded
+first), with three to eight other single-threaded runs on the 8 cores unless it says alone; the trim figures
+are from the deck of commit a0d7f4e (the band points before 06e1445) and the decision figure from an earlier
+revision of its deck. The CI run of commit 466acc2 on a clean clone with an empty HOME took 542 CPU-minutes
+(`time` on .ci/run: user 540m04s, sys 2m00s, real 88m08s, 5288 s by the script's own clock) on an 8-core
+Intel(R) Xeon(R) Processor @ 2.00GHz, with two single-threaded runs outside CI beside it for its first 39
+minutes and three for its last 38, against a budget of 300 CPU-minutes, the 30 minutes aimed at and CI's limit
+of 120 minutes. The hold runs start last, because their rows follow the specification's, and ended the run.
+The CI run of commit 5510880 took 537 CPU-minutes and 4888 s, that of commit 06e1445 374 and 3415 s, and those
+of commits a0d7f4e and c0a5fd7 before it 395 and 582 CPU-minutes and 3475 and 6399 s. On the same machine the
+startup bench at typ with the unshielded coil, alone, took 6.7 min on commit 5510880 and 4.9 min on commit
+06e1445, so at least that bench's rise comes with the commits between them, not the machine; among them is the
+base current that follows the band code, with which the final swing at band code 31 is 221 mV in place of 114
+mV. Which change costs the time points was not run. The band runs are the largest share, and the CPU budget
+stands in `signoff/pending`.
 
 ## Layout
 

@@ -146,6 +146,62 @@ the swing over the 20 ns before each time:
 All five settle inside the limits, at 406.2 to 425.3 mV, the highest 14.7 mV under 440 mV. At typ the held
 swing over both coils and the three band codes is therefore 366.7 to 425.3 mV.
 
-Not run: slow_cold and fast_hot at band codes 15 and 31 with the shielded coil and at every band code with
-the unshielded coil (10 of the 18 runs), and the bench's own 2000 ns reruns. The held swing at those ten
-points is not known.
+Six more points at slow_cold and fast_hot ran through the bench as it is now (``signoff sim``, extraction).
+Their hot runs settled within 0.14%. Every cold run moved by more than 0.25% in its last 20 ns at 300 ns, all
+of them falling, and went on to the bench's 2000 ns rerun, which had not finished when this record was
+written. The figure given for them is the 300 ns one; in the five longer runs at typ above, the swing stayed
+under its 300 ns figure from then on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, coil, band code
+     - Trim frequency
+     - Code
+     - Trimmed
+     - Hot, drift
+     - Cold at 300 ns, drift
+   * - slow_cold, PGS, 15
+     - 2.438 GHz
+     - 3
+     - 397.6 mV
+     - 372.8 mV, -0.13%
+     - 417.3 mV, -0.48%
+   * - slow_cold, PGS, 31
+     - 2.226 GHz
+     - 4
+     - 403.0 mV
+     - 373.5 mV, -0.12%
+     - 434.9 mV, -1.55%
+   * - slow_cold, unsh., 3
+     - 2.659 GHz
+     - 9
+     - 396.3 mV
+     - 375.0 mV, -0.12%
+     - 420.1 mV, -1.16%
+   * - slow_cold, unsh., 15
+     - 2.445 GHz
+     - 11
+     - 400.4 mV
+     - 375.2 mV, -0.08%
+     - 436.4 mV, -0.71%
+   * - fast_hot, unsh., 15
+     - 2.511 GHz
+     - 10
+     - 409.0 mV
+     - 383.2 mV, 0.14%
+     - 424.7 mV, -0.25%
+   * - fast_hot, unsh., 31
+     - 2.324 GHz
+     - 10
+     - 411.4 mV
+     - 383.4 mV, 0.13%
+     - 434.2 mV, -0.62%
+
+Over the fourteen points run, every hot figure is 366.7 to 385.5 mV, and every cold one is under 440 mV, at
+most 436.4 mV at 300 ns and 425.3 mV where the run went on until it settled.
+
+Not run: slow_cold with the unshielded coil at band code 31 and fast_hot with the shielded coil at band codes
+15 and 31 and the unshielded coil at band code 3 (4 of the 18 runs), and the settled cold swing at the six
+points above. The runs at fast_hot with the shielded coil at band codes 15 and 31 were started but had not
+reached their held part when this record was written.

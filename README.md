@@ -91,17 +91,17 @@ at the three corners' transistors, resistors and capacitors) and hold the chosen
 | logic_bench, logic_reset, flow rows | | not built yet | | | pending |
 | phase noise (stretch) | at most -105 dBc/Hz | not built yet | | | |
 
-The held code with both coils at band codes 3, 15 and 31 at typ reads 366.7 to 425.3 mV, from runs of the hold
-bench and longer copies of five of its cold decks; the other ten runs of `make hold-sweep` (slow_cold and
-fast_hot away from band code 3 with the shielded coil, and with the unshielded coil) were not made
-(`doc/held_code.rst`). The start-up and the code-0 loop gain at every crossing of 1.08 and 1.32 V with -20 and
-85 C on tt, ss and ff transistors are in the crossings record (`make crossings`, `doc/crossings.rst`). The
-bank's slices run from the MSB, farthest from the bit drivers, to the LSB beside them, with larger units for
-the lower bits, so its drawn weights are close to binary (design review L1). Its larger capacitance puts the
-band bottom at least 1.3% under 2.30 GHz at every corner, and costs about 1.5% of the code-0 loop gain at band
-code 31. The band deck reads each step while the frequency still rises with the settling bias networks, up to
-0.05% low at typ and 0.11% at slow_cold with the unshielded coil (band_step_settling in `signoff/pending`).
-Each unmet figure stands in `signoff/pending` with its reason.
+The held code over both coils and band codes 3, 15 and 31 is in the held-code record (`make hold-sweep`,
+`doc/held_code.rst`): at the 14 of its 18 points that ran, it reads 366.7 to 385.5 mV hot and at most 436.4 mV
+cold, where six cold runs at slow_cold and fast_hot had not yet settled and were still falling. The start-up
+and the code-0 loop gain at every crossing of 1.08 and 1.32 V with -20 and 85 C on tt, ss and ff transistors
+are in the crossings record (`make crossings`, `doc/crossings.rst`). The bank's slices run from the MSB,
+farthest from the bit drivers, to the LSB beside them, with larger units for the lower bits, so its drawn
+weights are close to binary (design review L1). Its larger capacitance puts the band bottom at least 1.3%
+under 2.30 GHz at every corner, and costs about 1.5% of the code-0 loop gain at band code 31. The band deck
+reads each step while the frequency still rises with the settling bias networks, up to 0.05% low at typ and
+0.11% at slow_cold with the unshielded coil (band_step_settling in `signoff/pending`). Each unmet figure
+stands in `signoff/pending` with its reason.
 
 Drawn blocks, extracted, in their analog configurations (same CI run):
 

@@ -146,11 +146,11 @@ the swing over the 20 ns before each time:
 All five settle inside the limits, at 406.2 to 425.3 mV, the highest 14.7 mV under 440 mV. At typ the held
 swing over both coils and the three band codes is therefore 366.7 to 425.3 mV.
 
-Six more points at slow_cold and fast_hot ran through the bench as it is now (``signoff sim``, extraction).
-Their hot runs settled within 0.14%. Every cold run moved by more than 0.25% in its last 20 ns at 300 ns, all
-of them falling, and went on to the bench's 2000 ns rerun, which had not finished when this record was
-written. The figure given for them is the 300 ns one; in the five longer runs at typ above, the swing stayed
-under its 300 ns figure from then on.
+Eight more points at slow_cold and fast_hot ran through the bench as it is now (``signoff sim``, extraction).
+Their hot runs settled within 0.14%. Every cold run but the two at fast_hot with the shielded coil, which
+settled at 300 ns, moved by more than 0.25% in its last 20 ns at 300 ns, all of them falling, and went on to
+the bench's 2000 ns rerun, which had not finished when this record was written. The figure given for them is
+the 300 ns one; in the five longer runs at typ above, the swing stayed under its 300 ns figure from then on.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +185,18 @@ under its 300 ns figure from then on.
      - 400.4 mV
      - 375.2 mV, -0.08%
      - 436.4 mV, -0.71%
+   * - fast_hot, PGS, 15
+     - 2.504 GHz
+     - 2
+     - 405.7 mV
+     - 382.1 mV, 0.09%
+     - 418.7 mV, -0.03% (settled)
+   * - fast_hot, PGS, 31
+     - 2.318 GHz
+     - 2
+     - 411.7 mV
+     - 385.1 mV, 0.09%
+     - 426.3 mV, -0.21% (settled)
    * - fast_hot, unsh., 15
      - 2.511 GHz
      - 10
@@ -198,10 +210,8 @@ under its 300 ns figure from then on.
      - 383.4 mV, 0.13%
      - 434.2 mV, -0.62%
 
-Over the fourteen points run, every hot figure is 366.7 to 385.5 mV, and every cold one is under 440 mV, at
-most 436.4 mV at 300 ns and 425.3 mV where the run went on until it settled.
+Over the sixteen points run, every hot figure is 366.7 to 385.5 mV, and every cold one is under 440 mV, at
+most 436.4 mV at 300 ns where it was still falling and 426.3 mV where it had settled.
 
-Not run: slow_cold with the unshielded coil at band code 31 and fast_hot with the shielded coil at band codes
-15 and 31 and the unshielded coil at band code 3 (4 of the 18 runs), and the settled cold swing at the six
-points above. The runs at fast_hot with the shielded coil at band codes 15 and 31 were started but had not
-reached their held part when this record was written.
+Not run: slow_cold with the unshielded coil at band code 31 and fast_hot with the unshielded coil at band code
+3 (2 of the 18 runs), and the settled cold swing at the six points above that went on to the 2000 ns rerun.

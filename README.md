@@ -92,7 +92,7 @@ at the three corners' transistors, resistors and capacitors) and hold the chosen
 | phase noise (stretch) | at most -105 dBc/Hz | not built yet | | | |
 
 The held code over both coils and band codes 3, 15 and 31 is in the held-code record (`make hold-sweep`,
-`doc/held_code.rst`): at the 14 of its 18 points that ran, it reads 366.7 to 385.5 mV hot and at most 436.4 mV
+`doc/held_code.rst`): at the 16 of its 18 points that ran, it reads 366.7 to 385.5 mV hot and at most 436.4 mV
 cold, where six cold runs at slow_cold and fast_hot had not yet settled and were still falling. The start-up
 and the code-0 loop gain at every crossing of 1.08 and 1.32 V with -20 and 85 C on tt, ss and ff transistors
 are in the crossings record (`make crossings`, `doc/crossings.rst`). The bank's slices run from the MSB,

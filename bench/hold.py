@@ -133,8 +133,8 @@ echo "f_ghz = $&f_ghz"
 def start(work, name, text):
     """Start one deck in ngspice, in the background."""
     (work / f"{name}.sp").write_text(text)
-    log = open(work / f"{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    with open(work / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
 
 
 def figures(work, name, process):

@@ -208,8 +208,8 @@ The start-up bench runs at tail code 0 and VTUNE 1.0 V at band code 31, the bott
 unshielded coil, and at band code 7, the bottom of the first base step, with both coils. The loop-gain bench
 runs at the bottom of every base step (band codes 7, 15, 23 and 31) with both coils. Every run was made once
 with ``signoff run crossings/startup.toml`` on this revision's extraction, whose verdict was ``SIGNOFF PASS
-startup``. Times are from enable to 90% of the final swing, and the loop gain is the lowest of the four band
-codes.
+startup``. Times are from enable to 90% of the final swing, started by the circuit's own noise injected across
+the tank, and the loop gain is the lowest of the four band codes.
 
 .. list-table::
    :header-rows: 1

@@ -275,7 +275,8 @@ blocks ran extracted or as schematics.
        at trtol 1, which ngspice sets in any circuit with an XSPICE instance unless xtrtol is given; with xtrtol
        20 the CI run of commit a0d7f4e took 395 CPU-minutes and 3475 s, and that of commit 06e1445 374 and
        3415 s. With the base steps of H1 the CI run of commit 5510880 took 537 and 4888 s (design failures),
-       and with the hold bench of T1 that of commit 466acc2 542 and 5288 s.
+       and with the hold bench of T1 that of commit 466acc2 542 and 5288 s
+       (7aa4fcb, the same benches, 664 and 5696 s).
        Listed as pending.
    * - B1
      - serious

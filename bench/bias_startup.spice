@@ -1,6 +1,7 @@
 rictanktrim bias start-up, tail current after a supply ramp from every node at zero
 .param pgs=0
 .param ramp=100n
+.csparam ramp_end={ramp}
 .include ../spice/coil.spice
 .include ../spice/vco.spice
 
@@ -45,9 +46,6 @@ xload_m outm 0 cap_cmim w=3.65u l=3.65u
 save vtail#branch vdd
 tran 1n 1400n uic
 meas tran final avg vtail#branch from=1300n to=1400n
-* ramp_end is fixed at the default ramp and does not follow the ramp parameter: a run with another ramp
-* sets it to that ramp, or its figure counts from the wrong time
-let ramp_end = 100n
 * the last time point outside 2% of the final current; a current that approaches from one side
 * never crosses the far bound, so the band is tested point by point rather than by crossings
 let outside = abs(vtail#branch - final) gt (0.02 * abs(final))

@@ -85,7 +85,7 @@ at the three corners' transistors, resistors and capacitors) and hold the chosen
 | function_typ, trimmed_swing, power | 360 to 440 mV, at most 3.6 mW | 408.2 mV unsh. (code 11), 1.63 mW; 392.1 mV PGS (code 2), 1.45 mW | 405.5 mV unsh. (code 11); 387.1 mV PGS (code 2) | 413.0 mV unsh. (code 13); 410.7 mV PGS (code 4) | trim |
 | held_swing_hot and held_swing_cold, code trimmed at 27 C and 1.2 V held at 85 C and 1.08 V and at -20 C and 1.32 V, PGS, band code 3 | 360 to 440 mV | code 1: 372.0, 406.9 | code 1: 368.1, 403.9 | code 1: 378.7, 411.0 | hold |
 | dac_loop_stability, bus-loop phase margin, codes 0 and 31 | at least 45 deg | 76.9, 74.6 | 86.2, 85.9 | 61.1, 57.7 | dac_loop |
-| bias_startup, tail within 2% after a 100 ns supply ramp, counted from its end (the deck counts from a fixed 100 ns, not from its ramp parameter) | at most 1000 ns | 329.6 | 501.1 | 227.5 | bias_startup |
+| bias_startup, tail within 2% after a 100 ns supply ramp, counted from its end | at most 1000 ns | 329.6 | 501.1 | 227.5 | bias_startup |
 | decision_settling, DET less REP at the decision after code 16 to 8, PGS | at most 0.5 mV | 0.71 (unmet) | 0.41 | 0.46 | decision |
 | agreement, trim_code, trim_swing | | not built yet | | | pending |
 | logic_bench, logic_reset, flow rows | | not built yet | | | pending |

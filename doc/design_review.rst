@@ -276,7 +276,7 @@ blocks ran extracted or as schematics.
        20 the CI run of commit a0d7f4e took 395 CPU-minutes and 3475 s, and that of commit 06e1445 374 and
        3415 s. With the base steps of H1 the CI run of commit 5510880 took 537 and 4888 s (design failures),
        and with the hold bench of T1 that of commit 466acc2 542 and 5288 s
-       (7aa4fcb, the same benches, 664 and 5696 s).
+       (f85ac71, the same benches, 639 and 5405 s).
        Listed as pending.
    * - B1
      - serious

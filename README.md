@@ -163,9 +163,9 @@ revision of its deck. The CI run of commit 466acc2 on a clean clone with an empt
 Intel(R) Xeon(R) Processor @ 2.00GHz, with two single-threaded runs outside CI beside it for its first 39
 minutes and three for its last 38, against a budget of 300 CPU-minutes, the 30 minutes aimed at and CI's limit
 of 120 minutes. The hold runs start last, because their rows follow the specification's, and ended the run.
-The CI run of commit 7aa4fcb, whose circuits and benches are those of commit 466acc2 and whose fourteen row
-figures in the signoff report matched that run's, took 664 CPU-minutes (user 661m21s, sys 2m38s, real 94m56s,
-5696 s by the script's clock) on an 8-core Intel(R) Xeon(R) Processor @ 2.00GHz, the same CPU model, with no
+The CI run of commit f85ac71, whose circuits and benches run as those of commit 466acc2 and whose fourteen row
+figures in the signoff report matched that run's, took 639 CPU-minutes (user 636m23s, sys 2m31s, real 90m06s,
+5405 s by the script's clock) on an 8-core Intel(R) Xeon(R) Processor @ 2.00GHz, the same CPU model, with no
 other run of the project beside it.
 The CI run of commit 5510880 took 537 CPU-minutes and 4888 s, that of commit 06e1445 374 and 3415 s, and those
 of commits a0d7f4e and c0a5fd7 before it 395 and 582 CPU-minutes and 3475 and 6399 s. On the same machine the
